@@ -1,0 +1,104 @@
+# Ulox: build, unit tests and sign-off of the SKY130 cell library. Plain GNU Make.
+# `make` builds the library (venv, GDS, LEF, extraction); `make test` runs the tests and the sign-off.
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+VENV := .venv
+PY := $(VENV)/bin/python
+# Written once the install has finished; the venv is made anew when pyproject.toml changes.
+STAMP := $(VENV)/.ulox-installed
+SIGNOFF_CONFIG := signoff/ulox.toml
+PENDING := signoff/pending
+
+# What check-tools requires on PATH, and what each tool is for.
+TOOLS := python3.11 magic netgen klayout ngspice yosys openroad sta signoff
+why.python3.11 := Python 3.11, for .venv and the ulox package
+why.magic := Magic 8.3, used for LEF and by signoff
+why.netgen := Netgen 1.5, used by signoff for LVS
+why.klayout := KLayout 0.30, used by signoff for DRC
+why.ngspice := ngspice 45, used by signoff to simulate cells
+why.yosys := Yosys, used by signoff to read Liberty
+why.openroad := OpenROAD, used by signoff for the routed block
+why.sta := OpenSTA, used by signoff to read Liberty
+why.signoff := the machine's sign-off command
+
+# The steps of `make test` before the sign-off, in this order.
+TEST_STEPS := check-tools venv unit gds lef extract
+
+MAKEFLAGS += --no-print-directory
+# Steps run one after another, in the order named, even under -j.
+.NOTPARALLEL:
+.DEFAULT_GOAL := all
+.PHONY: all venv gds lef docs views extract unit signoff test check-tools clean
+
+all: venv gds lef extract
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	rm -rf $(VENV)
+	python3.11 -m venv $(VENV)
+	$(PY) -m pip install -e .
+	touch $@
+
+gds: $(STAMP)
+	$(PY) -m ulox.build gds
+
+lef: $(STAMP)
+	$(PY) -m ulox.build lef
+
+docs: $(STAMP)
+	$(PY) -m ulox.build docs
+
+views: $(STAMP)
+	$(PY) -m ulox.build views
+
+extract:
+	signoff extract $(SIGNOFF_CONFIG)
+
+unit: $(STAMP)
+	$(PY) -m pytest -q tests
+
+# signoff run prints its verdict last; the rows of signoff/pending follow it. Exits with
+# signoff's status (0 PASS or OPEN, 1 FAIL, 2 ERROR); make itself then exits 2 for any non-zero.
+signoff:
+	@t0=$$(date +%s); status=0; \
+	signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+	took=$$(( $$(date +%s) - t0 )); \
+	if [ -f $(PENDING) ]; then \
+	  rows=$$(grep -v -E '^[[:space:]]*(#|$$)' $(PENDING) || true); \
+	  n=$$(printf '%s' "$$rows" | grep -c . || true); \
+	  echo "$(PENDING): $$n open rows (signoff run: $$took s, exit $$status)"; \
+	  if [ -n "$$rows" ]; then printf '%s\n' "$$rows"; fi; \
+	else \
+	  echo "$(PENDING): no such file, so no open rows (signoff run: $$took s, exit $$status)"; \
+	fi; \
+	exit $$status
+
+# Each step in order, timed; the first that fails stops the test before the sign-off.
+test:
+	@for s in $(TEST_STEPS); do \
+	  t0=$$(date +%s); \
+	  if $(MAKE) $$s; then \
+	    echo "test: step $$s $$(( $$(date +%s) - t0 )) s"; \
+	  else \
+	    rc=$$?; echo "test: step $$s failed after $$(( $$(date +%s) - t0 )) s; sign-off not run" >&2; exit $$rc; \
+	  fi; \
+	done
+	@$(MAKE) signoff
+
+check-tools:
+	@fail=0; \
+	$(foreach t,$(TOOLS),if ! command -v $(t) >/dev/null 2>&1; then echo "check-tools: $(t) not found on PATH ($(why.$(t)))" >&2; fail=1; fi;) \
+	if command -v python3.11 >/dev/null 2>&1 && ! python3.11 -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' >/dev/null 2>&1; then \
+	  echo "check-tools: python3.11 on PATH does not run Python 3.11 ($(why.python3.11))" >&2; fail=1; \
+	fi; \
+	if [ ! -d "$(PDK_ROOT)/$(PDK)" ]; then \
+	  echo "check-tools: $(PDK_ROOT)/$(PDK) not found (the sky130A kit; set PDK_ROOT to the folder that holds it)" >&2; fail=1; \
+	fi; \
+	if [ $$fail -ne 0 ]; then echo "check-tools: failed; install what is named above" >&2; exit 1; fi; \
+	echo "check-tools: $(words $(TOOLS)) tools on PATH ($(TOOLS)) and $(PDK_ROOT)/$(PDK)"
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+# Ulox
+
+Ulox is a SKY130 standard-cell library on a 2.38 um row: 7 tracks of 0.34 um, SITE ulox_7t of
+0.46 x 2.38 um. It exists to compare XOR2 and XNOR2 topologies after extraction, beside the kit's
+sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__xnor2_1, and to give datapaths denser rows.
+
+## Commands
+
+Each command does all its own set-up on a fresh machine (it makes `.venv` with python3.11 and
+installs the pinned packages of `pyproject.toml` into it):
+
+    make          # the main job: builds the library (venv, GDS, LEF, extraction)
+    make test     # the tests and the sign-off
+
+`make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `lef`, `extract`, then
+`signoff run signoff/ulox.toml`, and prints the rows of `signoff/pending` after signoff's verdict.
+It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` removes `build/`.
+
+## Tools
+
+`make check-tools` names each one that is missing:
+
+- python3.11 (for `.venv` and the `ulox` package)
+- Magic (LEF, and signoff's extraction, DRC and LVS)
+- Netgen (signoff's LVS)
+- KLayout (signoff's DRC)
+- ngspice (signoff's simulations)
+- Yosys and OpenSTA (`sta`) (signoff reads the Liberty files with them)
+- OpenROAD (signoff's routed block)
+- the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`; `$PDK` is `sky130A`)
+- `signoff`, the machine's sign-off command
+
+## Sign-off
+
+The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that all that failed stands in `signoff/pending`, one row each; `make test`
+prints those rows after the verdict. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make test`.
