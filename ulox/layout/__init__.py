@@ -1,0 +1,1 @@
+"""Layout generator: cell descriptions to rectangles on the kit's layers, written by gdstk."""

@@ -1,0 +1,34 @@
+"""Write a CellLayout to GDS with gdstk: one top cell a file, 1 nm database unit."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from ulox import tech
+from ulox.layout.geom import CellLayout, LayoutError
+
+UNIT = 1e-6        # user unit: 1 um
+PRECISION = 1e-9   # database unit: 1 nm
+
+
+def to_library(cell: CellLayout) -> gdstk.Library:
+    lib = gdstk.Library(name="ulox", unit=UNIT, precision=PRECISION)
+    top = lib.new_cell(cell.name)
+    layers = tech.layers()
+    for r in cell.rects:
+        if r.layer not in layers:
+            raise LayoutError(f"{cell.name}: no GDS number for layer {r.layer!r}")
+        layer, datatype = layers[r.layer]
+        top.add(gdstk.rectangle((r.x0 / 1000, r.y0 / 1000), (r.x1 / 1000, r.y1 / 1000),
+                                layer=layer, datatype=datatype))
+    for lab in cell.labels:
+        layer, texttype = layers[lab.layer]
+        top.add(gdstk.Label(lab.text, (lab.x / 1000, lab.y / 1000), layer=layer, texttype=texttype))
+    return lib
+
+
+def write(cell: CellLayout, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    to_library(cell).write_gds(str(path))
+    return path
