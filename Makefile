@@ -30,7 +30,7 @@ MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef docs views extract unit signoff test check-tools clean
+.PHONY: all venv gds lef docs views extract unit signoff test check-tools flexcell-probe clean
 
 all: venv gds lef extract
 
@@ -56,6 +56,11 @@ views: $(STAMP)
 
 extract:
 	signoff extract $(SIGNOFF_CONFIG)
+
+# Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes docs/flexcell-probe.md
+# (about 2 minutes; not part of `make test`).
+flexcell-probe: $(STAMP)
+	$(PY) -m ulox.layout.flexcell_probe
 
 unit: $(STAMP)
 	$(PY) -m pytest -q tests

@@ -35,3 +35,21 @@ It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` remo
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`, one row each; `make test`
 prints those rows after the verdict. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make test`.
+
+## What is built
+
+- The template (row, rails, tracks, pin stripes, wells, implants, tap spacing) is derived from
+  the kit's rules in `ulox/template.py`; `docs/template.md` is generated from it (`make docs`).
+- Cells are described in `ulox/cells/`, drawn by `ulox/layout/` and written to `build/gds/` by
+  gdstk. The LEF comes from that GDS through Magic (`make lef`); `make views` renews the committed
+  copies, which signoff's rebuilt check holds equal to the built ones.
+- Each cell's schematic (`cells/CELL/CELL.cdl`) and Verilog (`cells/CELL/CELL.v`) are source
+  files, written apart from the layout.
+- `make flexcell-probe` repeats the trial of c4m-flexcell's own cells at 2.38 um and writes
+  `docs/flexcell-probe.md`, the reason the layouts are drawn with gdstk.
+
+Cells so far: ulox_inv_1 (Y = !A) and ulox_tap (the well tap). Their sizes are in their LEF
+views, their transistor widths in docs/template.md.
+
+Open items, one row each, are in `signoff/pending`. The project's answers to the design reviews
+are in `docs/review.md` and `doc/design_review.rst`.
