@@ -151,7 +151,8 @@ def rule(name: str) -> int:
 
 # GDS layers. The drawing layers come from c4m-pdk-sky130's gds_layers under PDKMaster's names; the
 # kit layers PDKMaster leaves out (tap, npc, label purposes, the pwell pin) are the kit's own numbers,
-# as its KLayout layer map (libs.tech/klayout/tech/sky130A.lyt) and Magic's GDS rules give them.
+# as its KLayout layer properties (libs.tech/klayout/tech/sky130A.lyp) and Magic's GDS input rules
+# (libs.tech/magic/sky130A.tech, cifinput) give them; tests/test_tech.py reads both.
 KIT_EXTRA_LAYERS = {
     "tap": (65, 44),
     "npc": (95, 20),

@@ -76,6 +76,8 @@ def derive(rule=tech.rule, wn_nm: int = CHOSEN_WN_NM) -> Template:
     t = Template()
     r = rule
     grid = t.add("grid", r("x.1b"), "manufacturing grid", "x.1b")
+    if grid <= 0:
+        raise TemplateError(f"manufacturing grid x.1b = {grid} nm is not positive")
     # Sizes the template and the generator halve (a via or mcon centred on a track, a licon on a
     # column, poly ends and diffusion facing across a cell edge): each half must be on the grid.
     for name in ("via.1a", "ct.1", "licon.1", "poly.2", "difftap.3"):
@@ -95,18 +97,17 @@ def derive(rule=tech.rule, wn_nm: int = CHOSEN_WN_NM) -> Template:
     t.add("last_pin_track", SPEC_TRACKS_PER_ROW - 2, "tracks 0 and 6 lie under the rails")
     track1 = pitch // 2 + pitch
 
-    # Rails: the widest met1 rail that still lets a via land on track 1 with its narrow met1
-    # enclosure towards the rail, at the met1 spacing.
-    rail = t.add("met1_rail_width",
-                 2 * (track1 - r("via.1a") // 2 - r("via.4a") - r("m1.2")),
-                 "2 x (track 1 y - via width / 2 - met1 enclosure of via - met1 spacing): "
-                 "a via on track 1 clears the rail",
-                 "via.1a", "via.4a", "m1.2")
+    # Rails: the widest met1 rail that still lets a via, and an mcon, land on track 1 with the
+    # narrow met1 enclosure towards the rail, at the met1 spacing.
+    via_side = track1 - r("via.1a") // 2 - r("via.4a") - r("m1.2")
+    mcon_side = track1 - r("ct.1") // 2 - r("m1.4") - r("m1.2")
+    rail = t.add("met1_rail_width", 2 * min(via_side, mcon_side),
+                 "2 x (track 1 y - via (or mcon) width / 2 - met1 enclosure of via (or mcon) - met1 "
+                 f"spacing), the smaller of the two ({2 * via_side} nm for a via, "
+                 f"{2 * mcon_side} nm for an mcon): a via or mcon on track 1 clears the rail",
+                 "via.1a", "via.4a", "ct.1", "m1.4", "m1.2")
     if rail < r("m1.1"):
         raise TemplateError(f"met1 rail width {rail} nm is under m1.1")
-    mcon_on_track1 = track1 - r("ct.1") // 2 - r("m1.4") - r("m1.2")
-    if 2 * mcon_on_track1 < rail:
-        raise TemplateError("an mcon on track 1 would not clear the met1 rail")
     t.add("li1_rail_width", max(r("li.1"), r("ct.1")),
           "li1 width, which also covers the rail's mcons (li1 enclosure of mcon is 0)", "li.1", "ct.1")
     t.add("rail_mcon_pitch", SPEC_SITE_WIDTH_NM, "one mcon a site, at the pin x positions")
@@ -133,7 +134,8 @@ def derive(rule=tech.rule, wn_nm: int = CHOSEN_WN_NM) -> Template:
                 f"n-diffusion to nwell + nwell enclosure of p-diffusion ({gap_well} nm)",
                 "licon.14", "licon.1", "licon.9", "nsd.5a", "difftap.9", "difftap.8")
     budget = t.add("wn_plus_wp_max", height - 2 * clear - gap,
-                   "row height - 2 x edge clearance - n/p gap", "poly.8", "poly.2")
+                   "row height - 2 x edge clearance - n/p gap", "poly.8", "poly.2", "licon.14",
+                   "licon.1", "licon.9", "nsd.5a", "difftap.9", "difftap.8")
     wn_min = r("difftap.2_sc")
     wp_min = r("difftap.2")
     t.add("wn_min", wn_min, "nfet_01v8 inside areaid.sc", "difftap.2_sc")
