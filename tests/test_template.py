@@ -5,7 +5,7 @@ rule (or two) and passes every other through. Measures: the derived numbers, or 
 and the rule its message names. Window: one derive() call a case, a few ms each, after the kit's
 technology has loaded once (about 9 s).
 
-Each limit below is computed by hand from the real rules in its comment. Real rules (nm): x.1b 5,
+Each limit below follows from the real rules by the arithmetic in its comment. Real rules (nm): x.1b 5,
 li.1 = li.3 = 170, via.1a 150, via.4a 55, m1.1 = m1.2 = 140, ct.1 170, ct.2 190, m1.4 30, poly.8 130,
 poly.2 210, licon.1 170, licon.7 120, licon.9 110, licon.14 190, licon.15 100, nsd.1 380, nsd.2 380,
 nsd.5a 125, difftap.2 420, difftap.2_sc 360, difftap.3 270, difftap.8 180, difftap.9 340,

@@ -36,7 +36,6 @@ def gds(out: Path = BUILD / "gds") -> list[Path]:
 
 def _lef_pins(desc) -> list[tuple[str, str, str]]:
     """(name, Magic port class, Magic port use) for every port of a cell, in port order."""
-    from ulox.layout.describe import RowCell
     pins = []
     directions = {p.net: p.direction for p in getattr(desc, "pins", [])}
     for port in desc.ports:
@@ -48,8 +47,6 @@ def _lef_pins(desc) -> list[tuple[str, str, str]]:
             pins.append((port, directions[port], "signal"))
         else:
             raise ValueError(f"{desc.name}: port {port} has no pin in the description")
-    if isinstance(desc, RowCell):
-        return pins
     return pins
 
 

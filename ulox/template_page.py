@@ -70,6 +70,7 @@ def page() -> str:
     half_rail = T.met1_rail_width // 2
     via_edge = track1 - r["via.1a"] // 2 - r["via.4a"]
     mcon_edge = track1 - r["ct.1"] // 2 - r["m1.4"]
+    via_side, mcon_side = via_edge - r["m1.2"], mcon_edge - r["m1.2"]
     li_track1_bottom = track1 - r["li.1"] // 2
     gap_contact = r["licon.14"] + r["licon.1"] + r["licon.9"] + r["nsd.5a"]
     gap_well = r["difftap.9"] + r["difftap.8"]
@@ -115,15 +116,17 @@ def page() -> str:
         "## Rails",
         "",
         f"- met1 rail width {um(T.met1_rail_width)} um, {um(half_rail)} um inside each row. It is the "
-        f"widest rail that lets a via land on track {T.first_pin_track} "
-        f"(y = {um(track1)} um) with met1 spacing to the rail: 2 x (track y - via.1a / 2 - via.4a - "
-        f"m1.2) = 2 x ({um(track1)} - {um(r['via.1a'] // 2)} - {um(r['via.4a'])} - "
-        f"{um(r['m1.2'])}) = {um(T.met1_rail_width)} um. The via's met1 pad takes its narrow "
-        f"enclosure via.4a ({um(r['via.4a'])} um) towards the rail and via.5a "
-        f"({um(r['via.5a'])} um) along it. The derivation checks the rail against m1.1 "
-        f"({um(r['m1.1'])} um), and that an mcon on track {T.first_pin_track} with met1 enclosure "
-        f"m1.4 ({um(r['m1.4'])} um) also clears it: the rail ends {um(half_rail)} um up, the "
-        f"via's met1 begins {um(via_edge)} um up and the mcon's {um(mcon_edge)} um up.",
+        f"widest rail that lets both a via and an mcon land on track {T.first_pin_track} "
+        f"(y = {um(track1)} um) with met1 spacing to the rail, the narrower of two limits: "
+        f"a via, 2 x (track y - via.1a / 2 - via.4a - m1.2) = 2 x ({um(track1)} - "
+        f"{um(r['via.1a'] // 2)} - {um(r['via.4a'])} - {um(r['m1.2'])}) = {um(2 * via_side)} um; "
+        f"an mcon, 2 x (track y - ct.1 / 2 - m1.4 - m1.2) = 2 x ({um(track1)} - "
+        f"{um(r['ct.1'] // 2)} - {um(r['m1.4'])} - {um(r['m1.2'])}) = {um(2 * mcon_side)} um. "
+        f"The {'via' if via_side <= mcon_side else 'mcon'} binds. The via's met1 pad takes its "
+        f"narrow enclosure via.4a ({um(r['via.4a'])} um) towards the rail and via.5a "
+        f"({um(r['via.5a'])} um) along it. The rail is at least m1.1 ({um(r['m1.1'])} um): it "
+        f"ends {um(half_rail)} um up, the via's met1 begins {um(via_edge)} um up and the mcon's "
+        f"{um(mcon_edge)} um up.",
         f"- li1 rail width {um(T.li1_rail_width)} um = the larger of li.1 ({um(r['li.1'])} um) and "
         f"ct.1 ({um(r['ct.1'])} um): the narrowest legal li1 that covers the rail's mcons. The rail "
         f"ends {um(T.li1_rail_width // 2)} um inside the row, and an li1 wire on track "

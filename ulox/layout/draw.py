@@ -7,7 +7,7 @@ every row cell, so that any two cells abut in any flip.
 from __future__ import annotations
 
 from ulox import tech
-from ulox.layout.describe import Contact, Gate, Pin, RowCell, Strap, TapCell
+from ulox.layout.describe import Contact, Gate, Pin, RowCell, TapCell
 from ulox.layout.geom import CellLayout, LayoutError
 from ulox.template import TEMPLATE as T
 

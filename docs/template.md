@@ -15,7 +15,7 @@ the code holds them as integers in nm. The plan is Ulox architecture, section 3.
 
 ## Rails
 
-- met1 rail width 0.48 um, 0.24 um inside each row. It is the widest rail that lets a via land on track 1 (y = 0.51 um) with met1 spacing to the rail: 2 x (track y - via.1a / 2 - via.4a - m1.2) = 2 x (0.51 - 0.075 - 0.055 - 0.14) = 0.48 um. The via's met1 pad takes its narrow enclosure via.4a (0.055 um) towards the rail and via.5a (0.085 um) along it. The derivation checks the rail against m1.1 (0.14 um), and that an mcon on track 1 with met1 enclosure m1.4 (0.03 um) also clears it: the rail ends 0.24 um up, the via's met1 begins 0.38 um up and the mcon's 0.395 um up.
+- met1 rail width 0.48 um, 0.24 um inside each row. It is the widest rail that lets both a via and an mcon land on track 1 (y = 0.51 um) with met1 spacing to the rail, the narrower of two limits: a via, 2 x (track y - via.1a / 2 - via.4a - m1.2) = 2 x (0.51 - 0.075 - 0.055 - 0.14) = 0.48 um; an mcon, 2 x (track y - ct.1 / 2 - m1.4 - m1.2) = 2 x (0.51 - 0.085 - 0.03 - 0.14) = 0.51 um. The via binds. The via's met1 pad takes its narrow enclosure via.4a (0.055 um) towards the rail and via.5a (0.085 um) along it. The rail is at least m1.1 (0.14 um): it ends 0.24 um up, the via's met1 begins 0.38 um up and the mcon's 0.395 um up.
 - li1 rail width 0.17 um = the larger of li.1 (0.17 um) and ct.1 (0.17 um): the narrowest legal li1 that covers the rail's mcons. The rail ends 0.085 um inside the row, and an li1 wire on track 1 begins 0.425 um up, 0.34 um away (li.3 = 0.17 um).
 - The rails carry one mcon a site, at x = 0.23 + 0.46 i um (ct.1 + ct.2 = 0.36 um fits in 0.46 um).
 
