@@ -99,8 +99,12 @@ def derive(rule=tech.rule, wn_nm: int = CHOSEN_WN_NM) -> Template:
 
     # Rails: the widest met1 rail that still lets a via, and an mcon, land on track 1 with the
     # narrow met1 enclosure towards the rail, at the met1 spacing.
-    via_side = track1 - r("via.1a") // 2 - r("via.4a") - r("m1.2")
-    mcon_side = track1 - r("ct.1") // 2 - r("m1.4") - r("m1.2")
+    via_side = t.add("rail_half_via_limit", track1 - r("via.1a") // 2 - r("via.4a") - r("m1.2"),
+                     "track 1 y - via width / 2 - met1 enclosure of via - met1 spacing",
+                     "via.1a", "via.4a", "m1.2")
+    mcon_side = t.add("rail_half_mcon_limit", track1 - r("ct.1") // 2 - r("m1.4") - r("m1.2"),
+                      "track 1 y - mcon width / 2 - met1 enclosure of mcon - met1 spacing",
+                      "ct.1", "m1.4", "m1.2")
     rail = t.add("met1_rail_width", 2 * min(via_side, mcon_side),
                  "2 x (track 1 y - via (or mcon) width / 2 - met1 enclosure of via (or mcon) - met1 "
                  f"spacing), the smaller of the two ({2 * via_side} nm for a via, "
@@ -126,8 +130,11 @@ def derive(rule=tech.rule, wn_nm: int = CHOSEN_WN_NM) -> Template:
     if 2 * clear < r("difftap.3"):
         raise TemplateError(f"diffusions of flipped rows lie {2 * clear} nm apart across the cell "
                             "edge, under difftap.3")
-    gap_contact = r("licon.14") + r("licon.1") + r("licon.9") + r("nsd.5a")
-    gap_well = r("difftap.9") + r("difftap.8")
+    gap_contact = t.add("np_gap_contact", r("licon.14") + r("licon.1") + r("licon.9") + r("nsd.5a"),
+                        "poly licon to n-diffusion + licon + poly licon to psdm + psdm enclosure "
+                        "of p-diffusion", "licon.14", "licon.1", "licon.9", "nsd.5a")
+    gap_well = t.add("np_gap_well", r("difftap.9") + r("difftap.8"),
+                     "n-diffusion to nwell + nwell enclosure of p-diffusion", "difftap.9", "difftap.8")
     gap = t.add("np_gap", max(gap_contact, gap_well),
                 "the larger of: poly licon to n-diffusion (licon.14) + licon + poly licon to psdm "
                 f"(licon.9) + psdm enclosure of p-diffusion (nsd.5a) ({gap_contact} nm); "
@@ -169,15 +176,17 @@ def derive(rule=tech.rule, wn_nm: int = CHOSEN_WN_NM) -> Template:
         raise TemplateError("an implant band is narrower than nsd.2")
 
     # nwell edge, midway between its two limits, on the grid.
-    nw_lo = ntop + r("difftap.9")
-    nw_hi = pbot - r("difftap.8")
+    nw_lo = t.add("nwell_bottom_min", ntop + r("difftap.9"), "ndiff top + difftap.9", "difftap.9")
+    nw_hi = t.add("nwell_bottom_max", pbot - r("difftap.8"), "pdiff bottom - difftap.8", "difftap.8")
     if nw_lo > nw_hi:
         raise TemplateError("no nwell edge satisfies difftap.9 and difftap.8")
     nw = (nw_lo + nw_hi) // 2 // grid * grid
     t.add("nwell_bottom", nw,
           f"midway between ndiff top + difftap.9 ({nw_lo} nm) and pdiff bottom - difftap.8 "
           f"({nw_hi} nm), on the grid", "difftap.9", "difftap.8")
-    ov_diff = r("difftap.8") - r("difftap.3") // 2
+    ov_diff = t.add("nwell_overhang_diff", r("difftap.8") - r("difftap.3") // 2,
+                    "nwell enclosure of p-diffusion - half the diffusion spacing",
+                    "difftap.8", "difftap.3")
     ov_width = -(-(r("nwell.1") - SPEC_SITE_WIDTH_NM) // 2 // grid) * grid
     t.add("nwell_overhang", max(ov_diff, ov_width),
           "nwell past the left, right and top edges: the larger of nwell enclosure of p-diffusion - "

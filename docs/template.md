@@ -59,12 +59,16 @@ tests/test_template.py moves each rule the derivation reads to just past its lim
 | track_offset | 0.17 | half a pitch: tracks at y = 0.17 + 0.34 k | - |
 | first_pin_track | k = 1 | tracks 0 and 6 lie under the rails | - |
 | last_pin_track | k = 5 | tracks 0 and 6 lie under the rails | - |
+| rail_half_via_limit | 0.24 | track 1 y - via width / 2 - met1 enclosure of via - met1 spacing | via.1a, via.4a, m1.2 |
+| rail_half_mcon_limit | 0.255 | track 1 y - mcon width / 2 - met1 enclosure of mcon - met1 spacing | ct.1, m1.4, m1.2 |
 | met1_rail_width | 0.48 | 2 x (track 1 y - via (or mcon) width / 2 - met1 enclosure of via (or mcon) - met1 spacing), the smaller of the two (480 nm for a via, 510 nm for an mcon): a via or mcon on track 1 clears the rail | via.1a, via.4a, ct.1, m1.4, m1.2 |
 | li1_rail_width | 0.17 | li1 width, which also covers the rail's mcons (li1 enclosure of mcon is 0) | li.1, ct.1 |
 | rail_mcon_pitch | 0.46 | one mcon a site, at the pin x positions | - |
 | pin_width_min | 0.17 | li1 width | li.1 |
 | pin_length_min | 0.51 | two adjacent tracks' mcon landings: pitch + mcon width | ct.1 |
 | diff_edge_clearance | 0.235 | poly end cap + half the poly spacing: flipped rows' poly ends face each other | poly.8, poly.2 |
+| np_gap_contact | 0.595 | poly licon to n-diffusion + licon + poly licon to psdm + psdm enclosure of p-diffusion | licon.14, licon.1, licon.9, nsd.5a |
+| np_gap_well | 0.52 | n-diffusion to nwell + nwell enclosure of p-diffusion | difftap.9, difftap.8 |
 | np_gap | 0.595 | the larger of: poly licon to n-diffusion (licon.14) + licon + poly licon to psdm (licon.9) + psdm enclosure of p-diffusion (nsd.5a) (595 nm); n-diffusion to nwell + nwell enclosure of p-diffusion (520 nm) | licon.14, licon.1, licon.9, nsd.5a, difftap.9, difftap.8 |
 | wn_plus_wp_max | 1.315 | row height - 2 x edge clearance - n/p gap | poly.8, poly.2, licon.14, licon.1, licon.9, nsd.5a, difftap.9, difftap.8 |
 | wn_min | 0.36 | nfet_01v8 inside areaid.sc | difftap.2_sc |
@@ -79,7 +83,10 @@ tests/test_template.py moves each rule the derivation reads to just past its lim
 | pdiff_top | 2.145 | pdiff bottom + Wp | - |
 | nsdm_top | 0.78 | ndiff top + implant enclosure | nsd.5a |
 | psdm_bottom | 1.125 | pdiff bottom - implant enclosure | nsd.5a |
+| nwell_bottom_min | 0.995 | ndiff top + difftap.9 | difftap.9 |
+| nwell_bottom_max | 1.07 | pdiff bottom - difftap.8 | difftap.8 |
 | nwell_bottom | 1.03 | midway between ndiff top + difftap.9 (995 nm) and pdiff bottom - difftap.8 (1070 nm), on the grid | difftap.9, difftap.8 |
+| nwell_overhang_diff | 0.045 | nwell enclosure of p-diffusion - half the diffusion spacing | difftap.8, difftap.3 |
 | nwell_overhang | 0.19 | nwell past the left, right and top edges: the larger of nwell enclosure of p-diffusion - half the diffusion spacing (45 nm) and half of (nwell width - one site) (190 nm), so that a lone one-site cell keeps nwell.1 | difftap.8, difftap.3, nwell.1 |
 | diff_side_clearance | 0.135 | half the diffusion spacing | difftap.3 |
 | npc_bottom | 0.745 | poly licon bottom - npc enclosure | licon.15 |
