@@ -1,16 +1,32 @@
-"""The kit's rules and layers, read from c4m-pdk-sky130's PDKMaster technology.
-
-Every rule value that the template or the layout generator uses is looked up here, once, by the
-kit's rule name. Where PDKMaster does not model a rule, the value is a named constant in
-CONSTANT_RULES with the rule it stands for; tests/test_tech.py shows the kit's own decks carry it.
-All lengths are integers in nm (the GDS database unit is 1 nm).
-"""
+"""Kit rules and layers."""
 from __future__ import annotations
 
+import os
 from dataclasses import dataclass
 from functools import lru_cache
+from pathlib import Path
 
+# Lengths are integers in nm, the GDS database unit.
 NM_PER_UM = 1000
+
+# Kit location when the environment names none
+PDK_ROOT_DEFAULT = "/opt/pdk"
+PDK_DEFAULT = "sky130A"
+
+
+def pdk_name() -> str:
+    return os.environ.get("PDK", PDK_DEFAULT)
+
+
+def pdk_path() -> Path:
+    """The kit's folder, $PDK_ROOT/$PDK."""
+    return Path(os.environ.get("PDK_ROOT", PDK_ROOT_DEFAULT)) / pdk_name()
+
+
+def um(nm: int) -> str:
+    """nm as um, with as many decimals as it needs (0.48, 2.38, 14)."""
+    text = f"{nm / NM_PER_UM:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
 
 
 def um_to_nm(value_um: float) -> int:

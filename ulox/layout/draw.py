@@ -36,12 +36,16 @@ def frame(cell: CellLayout, *, tap: bool = False) -> None:
     cell.rect("areaid.sc", 0, 0, w, h)
     ov = T.nwell_overhang
     cell.rect("nwell", -ov, T.nwell_bottom, w + ov, h + ov)
+    over = T.implant_overhang
     if tap:
-        cell.rect("psdm", 0, 0, w, T.tap_psdm_top)
-        cell.rect("nsdm", 0, T.tap_nsdm_bottom, w, h)
+        strip, edge = T.tap_rail_strip, T.tap_implant_edge
+        cell.rect("nsdm", 0, -over, w, strip)
+        cell.rect("psdm", 0, strip, w, edge)
+        cell.rect("nsdm", 0, edge, w, h - strip)
+        cell.rect("psdm", 0, h - strip, w, h + over)
     else:
-        cell.rect("nsdm", 0, 0, w, T.nsdm_top)
-        cell.rect("psdm", 0, T.psdm_bottom, w, h)
+        cell.rect("nsdm", 0, -over, w, T.nsdm_top)
+        cell.rect("psdm", 0, T.psdm_bottom, w, h + over)
     half_m1, half_li = T.met1_rail_width // 2, T.li1_rail_width // 2
     c = r("ct.1") // 2
     for y, net in ((0, "VGND"), (h, "VPWR")):
@@ -195,7 +199,7 @@ def draw_tap_cell(desc: TapCell) -> CellLayout:
     lw = r("licon.1") // 2
     x0, x1 = side, cell.width - side
     half_li = T.li1_rail_width // 2
-    for y0, y1, rail in ((edge, T.ptap_top, "vgnd"), (T.ntap_bottom, cell.height - edge, "vpwr")):
+    for y0, y1, rail in ((T.ptap_bottom, T.ptap_top, "vgnd"), (T.ntap_bottom, T.ntap_top, "vpwr")):
         cell.rect("tap", x0, y0, x1, y1)
         stack = _licon_stack(y0, y1, r("licon.7"))
         for i in range(desc.sites):
