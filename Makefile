@@ -24,13 +24,13 @@ why.sta := OpenSTA, used by signoff to read Liberty
 why.signoff := the machine's sign-off command
 
 # The steps of `make test` before the sign-off, in this order.
-TEST_STEPS := check-tools venv unit gds lef extract
+TEST_STEPS := check-tools venv unit gds tap-corner lef extract
 
 MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef docs views extract unit signoff test check-tools flexcell-probe clean
+.PHONY: all venv gds lef docs views extract unit signoff test check-tools flexcell-probe tap-corner clean
 
 all: venv gds lef extract
 
@@ -61,6 +61,12 @@ extract:
 # (about 2 minutes; not part of `make test`).
 flexcell-probe: $(STAMP)
 	$(PY) -m ulox.layout.flexcell_probe
+
+# Builds the tap corner array from build/gds and runs its DRC alone. The verdict is PARTIAL
+# (exit 0) when the DRC passes, and FAIL (exit 1) stops make.
+tap-corner: $(STAMP)
+	$(PY) -m ulox.layout.array tests/cases/tap_corner/rows.txt build/tap_corner/tap_corner.gds
+	signoff run tests/cases/tap_corner/tap_corner.toml --only drc
 
 unit: $(STAMP)
 	$(PY) -m pytest -q tests
