@@ -57,10 +57,10 @@ views: $(STAMP)
 extract:
 	signoff extract $(SIGNOFF_CONFIG)
 
-# Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes docs/flexcell-probe.md
+# Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes doc/flexcell-probe.md
 # (about 2 minutes; not part of `make test`).
 flexcell-probe: $(STAMP)
-	$(PY) -m ulox.layout.flexcell_probe
+	$(PY) -m ulox.flexcell_probe
 
 unit: $(STAMP)
 	$(PY) -m pytest -q tests

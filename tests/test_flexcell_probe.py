@@ -1,12 +1,4 @@
-"""The flexcell probe's own reading of signoff's report and its tables (not signoff, not flexcell).
-
-Drives: ulox.layout.flexcell_probe's read_report, parse_drc, drc_summary_rows, rule_legend_rows,
-run_signoff and main, on the report.json files in tests/cases/flexcell_probe/ and on stand-in
-signoff commands (small Python one-liners) that write a report or write none.
-Measures: the per-rule counts and the table rows; that a missing, garbled or incomplete report,
-and a signoff that exits with an error, raise ProbeError or make main return 1.
-Window: one report file or one stand-in run a case; main's sweeps are replaced by a single trial.
-"""
+"""The flexcell probe's reading of signoff's report, and its tables."""
 from __future__ import annotations
 
 import json
@@ -15,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ulox.layout import flexcell_probe as fp
+from ulox import flexcell_probe as fp
 
 CASES = Path(__file__).parent / "cases" / "flexcell_probe"
 
@@ -156,23 +148,152 @@ def test_run_that_fails_drc_is_read(tmp_path):
         "licon.1 : licon should be rectangle": 2}
 
 
-def test_main_returns_1_and_writes_no_page_when_signoff_leaves_no_report(tmp_path, monkeypatch):
-    monkeypatch.setattr(fp, "ROOT", tmp_path)
-    monkeypatch.setattr(fp, "GDS_DIR", tmp_path / "build" / "flexcell_probe" / "gds")
-    monkeypatch.setattr(fp, "CONFIG_PATH", tmp_path / "build" / "flexcell_probe" / "probe.toml")
-    monkeypatch.setattr(fp, "RESULTS_PATH", tmp_path / "build" / "flexcell_probe" / "results.json")
-    monkeypatch.setattr(fp, "sweep_window", lambda base: None)
-    monkeypatch.setattr(fp, "sweep_xor", lambda base, stock: None)
+def fake_probe(tmp_path: Path, monkeypatch, report_case: str, exit_status: int) -> Path:
+    """main on one generated inv_x1 trial and the small sweeps, with a signoff stand-in that
+    writes a copy of report_case. Returns the page's path."""
+    for name, path in (("ROOT", tmp_path), ("GDS_DIR", tmp_path / "build" / "flexcell_probe" / "gds"),
+                       ("CONFIG_PATH", tmp_path / "build" / "flexcell_probe" / "probe.toml"),
+                       ("RESULTS_PATH", tmp_path / "build" / "flexcell_probe" / "results.json")):
+        monkeypatch.setattr(fp, name, path)
+    monkeypatch.setattr(fp, "sweep_window", lambda base: SWEEP)
+    monkeypatch.setattr(fp, "sweep_xor", lambda base, stock: XOR_SWEEP)
     monkeypatch.setattr(fp, "plan_trials", lambda *a: [fp.Trial("inv_x1", TEMPLATE_480, "test")])
 
     def fake_run(trials, gds_dir):
         for t in trials:
             t.outcome = fp.Outcome(True, width_nm=1380)
     monkeypatch.setattr(fp, "run_trials", fake_run)
-    doc = tmp_path / "docs" / "flexcell-probe.md"
-    status = fp.main(["--doc", str(doc)], signoff_command=stand_in(tmp_path, "pass\n"))
-    assert status == 1
-    assert not doc.exists()
+    report = fp.report_path(fp.SIGNOFF_NAME, tmp_path)
+    code = "import sys\n"
+    if report_case:
+        code = (f"import os, shutil, sys\nos.makedirs({str(report.parent)!r}, exist_ok=True)\n"
+                f"shutil.copy({str(CASES / report_case)!r}, {str(report)!r})\n")
+    code += f"sys.exit({exit_status})\n"
+    doc = tmp_path / "doc" / "flexcell-probe.md"
+    status = fp.main(["--doc", str(doc)], signoff_command=stand_in(tmp_path, code))
+    print(f"main with {report_case or 'no report'}: status {status}")
+    return doc if status == 0 else None
+
+
+def test_main_returns_1_and_writes_no_page_when_signoff_leaves_no_report(tmp_path, monkeypatch):
+    assert fake_probe(tmp_path, monkeypatch, "", 0) is None
+    assert not (tmp_path / "doc" / "flexcell-probe.md").exists()
     config = (tmp_path / "build" / "flexcell_probe" / "probe.toml").read_text()
     assert 'kind = "cells"' in config and 'kit = "sky130"' in config
     assert json.dumps(INV.key) in config
+
+
+def test_main_writes_a_clean_page_from_a_clean_report(tmp_path, monkeypatch):
+    doc = fake_probe(tmp_path, monkeypatch, "report_clean.json", 0)
+    text = doc.read_text()
+    assert "(signoff 1.6c, verdict PARTIAL," in text
+    assert "generated, DRC clean" in text
+
+
+def test_main_returns_1_when_the_report_has_no_verdict(tmp_path, monkeypatch):
+    assert fake_probe(tmp_path, monkeypatch, "report_no_verdict.json", 1) is None
+    assert not (tmp_path / "doc" / "flexcell-probe.md").exists()
+
+
+# ---------------------------------------------------------------------------------------------
+# Verdict and version
+
+@pytest.mark.parametrize("case, verdict", [("report_clean.json", "PARTIAL"),
+                                           ("report_two_cells.json", "FAIL")])
+def test_verdict_is_read(case, verdict):
+    assert fp.run_verdict(fp.read_report(CASES / case)) == verdict
+    assert fp.signoff_version(fp.read_report(CASES / case)) == "1.6c"
+
+
+def test_missing_verdict_fails():
+    with pytest.raises(fp.ProbeError, match="no verdict"):
+        fp.run_verdict(fp.read_report(CASES / "report_no_verdict.json"))
+
+
+def test_missing_version_fails():
+    with pytest.raises(fp.ProbeError, match="no version"):
+        fp.signoff_version(fp.read_report(CASES / "report_no_version.json"))
+
+
+@pytest.mark.parametrize("case", ["report_clean_verdict_fail.json",
+                                  "report_dirty_verdict_partial.json"])
+def test_verdict_that_does_not_follow_from_drc_fails(case):
+    report = fp.read_report(CASES / case)
+    fp.parse_drc(report, [INV.key])
+    with pytest.raises(fp.ProbeError, match="does not follow"):
+        fp.run_verdict(report)
+
+
+def test_verdict_of_a_report_without_drc_fails():
+    with pytest.raises(fp.ProbeError, match="did not run to a result"):
+        fp.run_verdict(fp.read_report(CASES / "report_no_drc.json"))
+
+
+@pytest.mark.parametrize("case, words", [
+    ("report_fail_status_clean_item.json", "no cell has a failing item"),
+    ("report_pass_status_dirty_item.json", "some cell has a failing item")])
+def test_drc_status_that_disagrees_with_its_items_fails(case, words):
+    with pytest.raises(fp.ProbeError, match=words):
+        fp.parse_drc(fp.read_report(CASES / case), [INV.key])
+
+
+# ---------------------------------------------------------------------------------------------
+# A trial absent from the run or from the report never reads as clean
+
+SWEEP = fp.Sweep(rails_nm=[240, 480], edges_nm=[1030, 1070],
+                 ok={"inv_x1": {240: [1030, 1070], 480: [1070]}},
+                 errors={"inv_x1": {"ValueError: no room": 1}})
+XOR_SWEEP = fp.XorSweep(heights_nm=[2380, 2720], width_sets={"template": (420, 895)},
+                        rails_nm=[240], tried={"template": {2380: 5, 2720: 5}},
+                        ok={"template": {2380: [], 2720: [(240, 1360)]}},
+                        errors={"template": {"ValueError: Not enough height for fitting one row": 5}})
+
+
+def render(trials, drc) -> str:
+    base, sources = fp.template_canvas()
+    info = fp.RunInfo(date="-", wall_s=1.0, signoff_s=1.0, signoff_argv=["signoff"],
+                      signoff_version="1.6c", report=CASES / "report_clean.json",
+                      report_sha256="0" * 64, verdict="PARTIAL", versions={})
+    return fp.render(base, sources, STOCK, trials, SWEEP, XOR_SWEEP, drc, info)
+
+
+def findings(trials, drc) -> list[str]:
+    base, _ = fp.template_canvas()
+    return fp.findings(base, STOCK, trials, SWEEP, XOR_SWEEP, drc)
+
+
+def summary(trials, drc):
+    return fp.drc_summary_rows(trials, drc)
+
+
+def generated(trials, drc):
+    return fp.generated(trials)
+
+
+def test_clean_trial_reads_clean_from_its_pass_item():
+    drc = fp.parse_drc(fp.read_report(CASES / "report_clean.json"), [INV.key])
+    assert drc == {INV.key: {}}
+    assert "| generated, DRC clean |" in render([INV], drc)
+    assert "1 of 1 DRC trials generated. 1 of those is DRC clean." in findings([INV], drc)
+    assert summary([INV], drc) == [[INV.key, "inv_x1", "none", "none", "0"]]
+
+
+def test_dirty_trial_does_not_read_clean():
+    drc = fp.parse_drc(two_cells(), KEYS)
+    assert "generated, DRC clean" not in render([INV], drc)
+    assert "1 of 1 DRC trials generated. 0 of those are DRC clean." in findings([INV], drc)
+
+
+@pytest.mark.parametrize("reader", [render, findings, summary])
+def test_generated_trial_without_drc_result_fails(reader):
+    drc = fp.parse_drc(fp.read_report(CASES / "report_clean.json"), [INV.key])
+    with pytest.raises(fp.ProbeError, match="has no DRC result"):
+        reader([INV, NAND], drc)
+
+
+@pytest.mark.parametrize("reader", [render, findings, summary, generated])
+def test_trial_that_was_not_run_fails(reader):
+    drc = fp.parse_drc(fp.read_report(CASES / "report_clean.json"), [INV.key])
+    never_run = fp.Trial("nand2_x1", TEMPLATE_480, "plan's rail")
+    with pytest.raises(fp.ProbeError, match="was not run"):
+        reader([INV, never_run], drc)

@@ -1,4 +1,4 @@
-"""docs/template.md, written from ulox.template.TEMPLATE and ulox.tech.rules().
+"""doc/template.md, written from ulox.template.TEMPLATE and ulox.tech.rules().
 
 `make docs` (`python -m ulox.build docs`) calls write_page. Every number on the page is read from
 the template, from a kit rule, or from the SITE that ulox.build writes into lef/ulox_7t.lef; the
@@ -12,6 +12,7 @@ from math import lcm
 from pathlib import Path
 
 from ulox import tech
+from ulox.site import site_lef
 from ulox.template import SITE_NAME, SPEC_TRACKS_PER_ROW, TEMPLATE
 
 # The plan's figures (Ulox architecture, section 3), quoted, not used by the template.
@@ -31,7 +32,6 @@ def um(nm: int) -> str:
 
 def _site() -> dict[str, str]:
     """SYMMETRY, CLASS and SIZE of the SITE, read from the LEF text that ulox.build writes."""
-    from ulox.build import site_lef
     text = site_lef()
     out = {}
     for key in ("SYMMETRY", "CLASS"):

@@ -1,25 +1,4 @@
-"""The flexcell probe: c4m-flexcell's own cell classes on a 2.38 um row, and the kit's DRC of them.
-
-Run: python -m ulox.layout.flexcell_probe   (from the repository root; takes a few minutes)
-
-What it drives. c4m-flexcell's StdCellFactory on c4m-pdk-sky130's PDKMaster technology, with a
-StdCellCanvas re-parameterised from ulox.template (row height, site width, nfet and pfet widths,
-nwell edge). It asks for flexcell's inv_x1, nand2_x1, and21nor_x1 and xor2_x0 at a set of canvases:
- - control: c4m-pdk-sky130's own canvas (5.60 um row);
- - at 2.38 um with the template's nwell edge and three rail widths (the template's met1 rail as it
-   lies inside one cell, and the plan's 0.48 um and 0.62 um);
- - at 2.38 um, each of those rails with the generating nwell edge nearest the template's;
- - xor2_x0 at the lowest row height (2.38 um plus whole tracks) at which it generates.
-It also sweeps rail width and nwell edge at 2.38 um (generation only), and row height for xor2_x0.
-
-What it measures. Whether each cell generates (else the exception and where flexcell raised it);
-the kit's DRC of every generated cell, from `signoff run build/flexcell_probe/probe.toml --only drc`
-and build/signoff/flexcell_probe/report.json, per rule with counts. It writes the GDS under
-build/flexcell_probe/gds/ and the page docs/flexcell-probe.md.
-
-A signoff run that fails to start, exits with an error, or leaves no readable report fails the
-probe (ProbeError, exit status 1); it is never read as a clean result.
-"""
+"""The flexcell probe: c4m-flexcell's own cells on a 2.38 um row, and the kit's DRC of them."""
 from __future__ import annotations
 
 import argparse
@@ -41,14 +20,14 @@ from typing import Callable, Iterable, Optional, Sequence
 
 from ulox.tech import NM_PER_UM, um_to_nm
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 OUT_DIR = ROOT / "build" / "flexcell_probe"
 GDS_DIR = OUT_DIR / "gds"
 CONFIG_PATH = OUT_DIR / "probe.toml"
 RESULTS_PATH = OUT_DIR / "results.json"
 SIGNOFF_NAME = "flexcell_probe"
-DOC_PATH = ROOT / "docs" / "flexcell-probe.md"
-COMMAND = "python -m ulox.layout.flexcell_probe"
+DOC_PATH = ROOT / "doc" / "flexcell-probe.md"
+COMMAND = "python -m ulox.flexcell_probe"
 PACKAGES = ("pdkmaster", "c4m-pdk-sky130", "c4m-flexcell")
 
 # flexcell's cell names, each with the factory method and arguments that make it
@@ -529,7 +508,58 @@ def parse_drc(report: dict, cells: Sequence[str]) -> dict[str, RuleCounts]:
             raise ProbeError(f"{cell} both passes and fails DRC in the report")
         if cell not in passed and not out[cell]:
             raise ProbeError(f"{cell} has no drc item in the report")
+
+    # Check that the drc status agrees with its items
+    failing = any(out.values())
+    if drc["status"] == "fail" and not failing:
+        raise ProbeError("signoff's drc check fails, but no cell has a failing item")
+    if drc["status"] == "pass" and failing:
+        raise ProbeError("signoff's drc check passes, but some cell has a failing item")
     return out
+
+
+# The verdict of a `signoff run --only drc` for each drc status: PARTIAL because the other checks
+# were left out, FAIL when drc fails.
+ONLY_DRC_VERDICTS = {"pass": "PARTIAL", "fail": "FAIL"}
+
+
+def run_verdict(report: dict) -> str:
+    """signoff's verdict from report.json, which must be the one its drc status gives."""
+    verdict = report.get("verdict")
+    if not isinstance(verdict, str) or not verdict:
+        raise ProbeError("signoff report has no verdict")
+    checks = report.get("checks")
+    drc = checks.get("drc") if isinstance(checks, dict) else None
+    status = drc.get("status") if isinstance(drc, dict) else None
+    if status not in ONLY_DRC_VERDICTS:
+        raise ProbeError(f"signoff's drc check did not run to a result (status {status!r})")
+    if verdict != ONLY_DRC_VERDICTS[status]:
+        raise ProbeError(f"signoff's verdict {verdict!r} does not follow from a drc check that "
+                         f"{'passes' if status == 'pass' else 'fails'}")
+    return verdict
+
+
+def signoff_version(report: dict) -> str:
+    version = report.get("version")
+    if not isinstance(version, str) or not version:
+        raise ProbeError("signoff report has no version")
+    return version
+
+
+def generated(trials: Sequence[Trial]) -> list[Trial]:
+    """The trials that generated. A trial that was never run fails the probe."""
+    for t in trials:
+        if t.outcome is None:
+            raise ProbeError(f"trial {t.key} was not run")
+    return [t for t in trials if t.outcome.generated]
+
+
+def counts_of(drc: dict[str, RuleCounts], trial: Trial) -> RuleCounts:
+    """A generated trial's DRC counts. A trial with no DRC result fails the probe, so that it
+    never reads as clean."""
+    if trial.key not in drc:
+        raise ProbeError(f"trial {trial.key} generated but has no DRC result")
+    return drc[trial.key]
 
 
 def total(counts: RuleCounts) -> int:
@@ -549,10 +579,8 @@ def drc_summary_rows(trials: Sequence[Trial], drc: dict[str, RuleCounts]) -> lis
     """One row per generated trial, in trial order: trial, cell, KLayout rules, Magic rules, total.
     Rules are sorted by name within a tool, so the order of items in report.json does not matter."""
     rows = []
-    for t in trials:
-        if t.outcome is None or not t.outcome.generated:
-            continue
-        counts = drc[t.key]
+    for t in generated(trials):
+        counts = counts_of(drc, t)
         per_tool: dict[str, list[str]] = {"KLayout": [], "Magic": []}
         for tool, rule in sorted(counts, key=rule_sort_key):
             per_tool.setdefault(tool, []).append(f"{rule} {sum(counts[(tool, rule)].values())}")
@@ -641,11 +669,11 @@ def findings(base: Canvas, stock: Canvas, trials: Sequence[Trial], sw: Sweep, xs
              drc: dict[str, RuleCounts]) -> list[str]:
     """Short sentences, each computed from this run."""
     out: list[str] = []
-    gen = [t for t in trials if t.outcome and t.outcome.generated]
+    gen = generated(trials)
 
     # The control: what the export and the decks find on c4m's own canvas.
     def control(t: Trial) -> str:
-        c = drc[t.key]
+        c = counts_of(drc, t)
         if not c:
             return f"On c4m's own canvas ({um(stock.height_nm)} um), @ [is|are] DRC clean."
         parts = [f"{tool}'s {', '.join(_rules(c, tool))}" for tool in TOOL_ORDER if _rules(c, tool)]
@@ -684,7 +712,7 @@ def findings(base: Canvas, stock: Canvas, trials: Sequence[Trial], sw: Sweep, xs
             canvases.append(t.canvas)
     for cv in canvases:
         def at_canvas(t) -> str:
-            c = drc[t.key]
+            c = counts_of(drc, t)
             kl, mg = _rules(c, "KLayout"), _rules(c, "Magic")
             return (f"With {um(cv.rail_nm)} um rails and a {um(cv.well_edge_nm)} um nwell edge, "
                     f"the KLayout deck finds {', '.join(kl) or 'nothing'} in @. Magic finds "
@@ -692,8 +720,9 @@ def findings(base: Canvas, stock: Canvas, trials: Sequence[Trial], sw: Sweep, xs
         out += _grouped([(t.cell, t) for t in gen if t.canvas == cv], at_canvas)
     for t in gen:
         if t.cell == XOR and t.canvas != stock:
+            c = counts_of(drc, t)
             out.append(f"At its lowest generating height ({um(t.canvas.height_nm)} um), {XOR} "
-                       f"breaks {len(drc[t.key])} rules ({total(drc[t.key])} errors).")
+                       f"breaks {len(c)} rules ({total(c)} errors).")
 
     # xor2_x0 over heights.
     for label, (wn, wp) in xs.width_sets.items():
@@ -704,7 +733,7 @@ def findings(base: Canvas, stock: Canvas, trials: Sequence[Trial], sw: Sweep, xs
         else:
             out.append(f"{widths}, {XOR} generates at no row height from {um(xs.heights_nm[0])} "
                        f"to {um(xs.heights_nm[-1])} um.")
-    clean = [t for t in gen if not drc.get(t.key)]
+    clean = [t for t in gen if not counts_of(drc, t)]
     out.append(f"{len(gen)} of {len(trials)} DRC trials generated. {len(clean)} of those "
                f"{'is' if len(clean) == 1 else 'are'} DRC clean.")
     return out
@@ -764,7 +793,7 @@ def render(base: Canvas, sources: dict[str, str], stock: Canvas, trials: Sequenc
         if o is None:
             raise ProbeError(f"trial {t.key} was not run")
         if o.generated:
-            counts = drc.get(t.key, {})
+            counts = counts_of(drc, t)
             n = len(counts)
             result = (f"generated, {n} rule{'s' if n != 1 else ''} broken, {total(counts)} errors"
                       if counts else "generated, DRC clean")
@@ -865,7 +894,7 @@ def main(argv: Optional[Sequence[str]] = None,
                 for old in GDS_DIR.glob("*.gds"):
                     old.unlink()
             run_trials(trials, GDS_DIR)
-        keys = [t.key for t in trials if t.outcome and t.outcome.generated]
+        keys = [t.key for t in generated(trials)]
         config = write_config(keys, CONFIG_PATH, GDS_DIR)
         report = report_path(SIGNOFF_NAME, ROOT)
         print(f"flexcell probe: signoff run {config} --only drc", flush=True)
@@ -873,9 +902,9 @@ def main(argv: Optional[Sequence[str]] = None,
         drc = parse_drc(data, keys)
         info = RunInfo(
             date=date, wall_s=time.time() - t0, signoff_s=signoff_s, signoff_argv=sargv,
-            signoff_version=str(data.get("version", "unknown")), report=report,
+            signoff_version=signoff_version(data), report=report,
             report_sha256=hashlib.sha256(report.read_bytes()).hexdigest(),
-            verdict=str(data.get("verdict", "unknown")),
+            verdict=run_verdict(data),
             versions={p: metadata.version(p) for p in PACKAGES})
         save_results(trials, sw, xs, drc, RESULTS_PATH)
         text = render(base, sources, stock, trials, sw, xs, drc, info)

@@ -12,5 +12,5 @@ when it is built, where they go beyond the plan.
   the central tree, to its parity part) with Yosys, using the cells' Verilog functions and ignoring
   only the constant spare outputs that tie cells drive. A mismatch fails, and so does a proof that
   does not finish within its step limit. (Second review of the plan, case 1; doc/design_review.rst.)
-- In-row taps come from OpenROAD's `tapcell -distance D` with D from the template (docs/template.md),
+- In-row taps come from OpenROAD's `tapcell -distance D` with D from the template (doc/template.md),
   and the placed taps are checked before routing (`signoff run ... --early`).
