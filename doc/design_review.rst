@@ -1,19 +1,240 @@
-Ulox design review: cases from the second review of the plan
-=============================================================
+Ulox design review table
+========================
 
-The second review read the plan and the specification; it simulated nothing. This page keeps the
-cases that held for the plan, each in a few words, with what the project did about it. The first
-review's findings D1 to D14 and the tests that cover them are in docs/review.md.
+This table answers every finding of the Ulox design reviews: the first round (D1 to D14), the
+second review of the plan (case 1) and the third round (D15 and D16), followed by one fault that the
+plan's own trial block found. Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. A row that is not built yet names the issue or the step of the
+plan's order of work (Ulox architecture, section 14) that builds it, and the rows of signoff/pending
+that stay open until then.
 
-Case 1: nothing proves the hand-written block computes parity and equality
----------------------------------------------------------------------------
+Severity is judged by what the fault would do if it were left in. High means that it would fail
+sign-off or CI, or let a wrong design sign off. Medium means a wrong figure, a goal that passes what
+it should not, or a slower run, where no check would fail. No finding was judged low.
 
-Held for the plan. ulox_block_all is a structural netlist written apart from ulox_block.sv. One
-XOR2 of the parity tree swapped for an XNOR2 inverts parity for every input, yet each cell still
-passes its own logic check, the routed layout still matches that netlist in LVS, and DRC and slack
-do not depend on polarity. The plan (sections 10 to 12) lists no simulation or proof of the block
-against its RTL.
+First round
+-----------
 
-Status: not built yet. The block does not exist. Its rule, a Yosys proof of each routed block's
-netlist against ulox_block.sv that fails on a mismatch or an undecided proof, is written in
-block/README.md, and the rows brief:block:central and brief:block:all of signoff/pending name it.
+Three reviewers read the specification and a draft of the plan, each hunting one kind of failure.
+They also checked fault F1 as defined and found it caught: the input-rising half draws only
+short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - Yosys and ABC map all 15 parity XORs to the cheapest XOR2, the tree needs no inverter, and
+       the RTL has no constant, so no tie cell is placed. signoff's routed check ("uses every row
+       cell as it is now drawn") fails on every run.
+     - high: fails signoff's routed check
+     - The signed-off block is ulox_block_all, a structural netlist of the same function that
+       instantiates every row cell at least once, kept through the flow with dont_touch. The
+       synthesised family blocks serve the study only.
+     - Not built yet: ulox_block_all needs ulox_buf_2 and the tie cells (plan step 8). signoff's
+       routed check judges it, and ``ulox:routed:run`` and ``brief:block:all`` stay open.
+   * - D2
+     - Staged from sky130hd, floorplan.tcl looks up TIEHI and TIELO cells, global_place runs
+       buffer_ports, resize.tcl always runs repair_design, and config.mk names hd buffers. None
+       of these cells exists before ulox_buf_2 and the ties.
+     - high: the central block cannot be built
+     - SKIP_REPAIR_TIE_FANOUT=1, DONT_BUFFER_PORTS=1, SKIP_INCREMENTAL_REPAIR=1,
+       ABC_DRIVER_CELL=ulox_inv_1, and a short script of the block's own in place of the resize
+       step until ulox_buf_2 exists. The block's report names the steps left out.
+     - Not built yet: the central block (plan step 6), ``brief:block:central``.
+   * - D3
+     - The draft's 2-core budget summed to 61 min, and the study ran 4 to 8 times: in
+       ``make study``, as signoff's bench at two corners, and again in each F1 fault entry.
+     - high: CI must end within 60 minutes
+     - The inverter case is its own bench of seconds, used by the spec rows and F1. The study
+       runs once, inside signoff, with 10 min of margin on 2 cores.
+     - In part: .ci/run and ``make test`` print the time of each step, and CI took 122 s on
+       2 cores at step 1 (Ulox architecture, section 14). The study and fault budget are
+       measured as plan steps 2 to 7 land.
+   * - D4
+     - netgen 1.5.321 with sky130A_setup.tcl on a TG XOR2: A and B swapped on the .subckt line
+       only gives "Circuits match uniquely", because pins match by name.
+     - high: F3 would not be caught, which fails signoff's faults check
+     - F3 is two entries: the literal .subckt-line swap, and an exchange of A and B on every
+       element line, which moves the select onto the data input and fails LVS. If signoff does
+       not catch the literal one, it stays listed with what signoff reported.
+     - Not built yet: issue 9, "ulox_xor2_tg_1, the transmission-gate XOR2" (plan step 4).
+       ``brief:fault:swap_tg_ab_subckt_line`` and ``brief:fault:swap_tg_ab_element_lines``
+       stay open.
+   * - D5
+     - OpenROAD's ``tapcell -distance D`` places in-row taps 2 D apart (in an ORFS gcd run,
+       ``-distance 14`` gave 27.6 um). A "2 x 15 um" spacing passed as D leaves 25 um of row
+       with no tap, against the kit's latch-up distance of 15 um (LU.2).
+     - high: LU.2 fails in the block's DRC
+     - D is half the in-row pitch: LU.2 less half a tap, rounded down to whole um, so
+       D = 14 um. tapcell rounds D down to 30 sites of 0.46 um, so the placed in-row taps stand
+       27.6 um apart. The template page derives both numbers.
+     - tests/test_tap_distance.py. The check of the placed taps before routing
+       (``signoff run --early``) comes with the central block (plan step 6).
+   * - D6
+     - An operating point at tt 27 C: an inverter with A = 0 leaks 1.85 pA at the default gmin
+       and 0.047 pA at gmin 1e-15, and the kit's xor2_1 (A = 1, B = 0) 8.39 pA against 0.39 pA.
+     - high: Liberty leakage would disagree with signoff's comparison at gmin 1e-15, and the
+       study would rank the simulator
+     - Leakage at gmin 1e-15, with a test that 1e-15 and 1e-16 agree within 10% in one state.
+       signoff's [spice] options carry the same gmin.
+     - Not built yet: the characteriser (plan step 2), ``brief:study:leakage_gmin``.
+   * - D7
+     - The kit's xor2_1 at ss 100 C, 0.9 V and 10 fF needs about 9 ns to settle. A 5 ns
+       half-cycle cuts the energy short, and a failed measure voids the ss session.
+     - high: the study bench fails in signoff at ss
+     - Half-cycles scale with the supply (at least 15 ns at 0.9 V), and before each edge the
+       bench requires every output within 1% of a rail, failing the run otherwise.
+     - Not built yet: the study (plan step 7), ``brief:study:edp_sweep``.
+   * - D8
+     - With OMP_NUM_THREADS=1 a 200-inverter transient still ran 2 threads, and
+       ``set num_threads=1`` in .spiceinit gave 1. A 2-worker pool would run 4 threads on
+       2 cores.
+     - medium: a slower CI run, with no wrong figure
+     - Every run folder gets a .spiceinit with ``set num_threads=1``.
+     - Not built yet: the characteriser (plan step 2). The project runs no ngspice of its own
+       yet.
+   * - D9
+     - 2,940 transients, with 6.9 s of model loading a process. A 49-point loop takes 67 s at a
+       1 ps step (62 CPU-min in all), and a 10 ps step moves delays by up to 1.4 ps, 70% of the
+       2 ps tolerance.
+     - high: CI would overrun 60 minutes
+     - One deck a cell and corner, looping over the grid at a 5 ps step (about 17 CPU-min), and
+       a test that compares one point with a 1 ps run.
+     - Not built yet: the characteriser (plan step 2).
+   * - D10
+     - A 5 x 5 Liberty built in CI against a committed 7 x 7 one fails "committed views equal to
+       rebuilt ones", and committing the 5 x 5 ships the shrunk grid.
+     - high: fails signoff's rebuilt check
+     - Grids are fixed parts of the product. Time comes from step and deck size, or from moving
+       the family blocks to ``make blocks``.
+     - Not built yet for Liberty (plan step 2). signoff's rebuilt check already holds the
+       committed LEF equal to the built one.
+   * - D11
+     - Poly extends 0.13 um past diffusion (poly.8) and the poly ends of flipped rows face each
+       other (poly.2, 0.21 um), so diffusion sits 0.235 um from each edge. The draft's
+       Wn = 0.50 um and Wp = 1.0 um overflow by 0.14 um.
+     - high: the cells would fail DRC
+     - The template derives the 0.235 um clearance and an n/p gap of 0.595 um (licon.9 adds
+       0.045 um to the plan's 0.55 um), so Wn + Wp <= 1.315 um. The library takes
+       Wn = 0.42 um and Wp = 0.895 um.
+     - tests/test_template.py, the template page, and signoff's drc of ulox_inv_1 and ulox_tap
+       in every ``make test``.
+   * - D12
+     - The locked maximum of 8.7584 um2 equals 8 sites x 0.46 x 2.38 um exactly, so an 8-site
+       cell "smaller than the kit's" would pass.
+     - medium: a goal passes a cell that it should not
+     - max = 7.664 um2: 7 sites (7.6636 um2) pass and 8 fail.
+     - The locked goal rows, judged by signoff's goals in every run. The four XOR2 and XNOR2
+       rows stay open (``ulox:goals:*``) until those cells are drawn.
+   * - D13
+     - 0.46 um sites and 0.34 um met1 x tracks share a position once in 17 placements, so "a
+       point of the 0.34 um grid in x" holds in one placement only.
+     - medium: pin access depends on the placement, and no check fails before the block routes
+     - Pins are li1 stripes centred on x = 0.23 + 0.46 i that span at least two horizontal
+       tracks (y = 0.17 + 0.34 k), which line up in every row.
+     - tests/test_layout.py (every pin stripe of the drawn cells) and the template page.
+   * - D14
+     - At ss 100 C the kit's inv_1 gives dE = 32.58 fJ at 1.8 V but 25.71 fJ at the corner's
+       1.6 V, under the 29.16 fJ minimum.
+     - high: the locked spec rows fail at ss
+     - The inverter bench sets 1.8 V and 1.2 V itself at every corner, and the locked limits say
+       so.
+     - Not built yet: the inverter bench (plan step 3). ``ulox:spec:inv_dE_1v8`` and
+       ``ulox:spec:inv_dE_1v2`` stay open.
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. One case held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - case 1
+     - ulox_block_all is a structural netlist written apart from the RTL. One XOR2 of the parity
+       tree swapped for an XNOR2 inverts parity for every input, yet each cell passes its own
+       logic check, the routed layout matches that netlist in LVS, and DRC and slack do not
+       depend on polarity.
+     - high: a wrong block would sign off
+     - The final routed netlist of each block is proved equal to its RTL in Yosys, with the
+       cells' Verilog functions, ignoring only constant spare outputs. A mismatch or an
+       undecided proof fails. block/README.md states the rule.
+     - Not built yet: the central block against ulox_parity (plan step 6), and ulox_block_all
+       against ulox_block (plan step 8). ``brief:block:central`` and ``brief:block:all`` stay
+       open.
+
+Third round
+-----------
+
+One reviewer read the plan as fixed after the first landing and the template page as built, and
+hunted faults across the characteriser, the inverter bench, the XOR cells and the central block. It
+also checked that a cut AOI21 inner node fails logic as well as LVS, and found the CI budget with
+four block runs at about 49 min on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D15
+     - In the 0.595 um gap a contact pad leaves 0.14 um below it and 0.185 um above it, so no
+       poly passes it. A gate column split at one x must jog both halves to pads, and the jogs
+       lie 0.145 um apart where poly.2 needs 0.21 um. With shared columns only, the best TG XOR2
+       is 3.71 um (9 sites). With two half-columns joined in the contact row, four arrangements
+       fit at 3.19 um, 0.03 um inside 7 sites before wiring.
+     - high: the TG cells could not be drawn DRC clean, or would miss the locked 7-site goal
+     - Half-columns replace split poly in the generator, and the template page states that no
+       poly passes a pad. ulox_xor2_tg_1 is drawn before the AOI cells. A miss of the 7-site
+       goal stays listed with its measured area, and the limit is not changed.
+     - Not built yet: issue 9, "ulox_xor2_tg_1, the transmission-gate XOR2" (plan step 4).
+       ``brief:cell:ulox_xor2_tg_1`` and ``ulox:goals:ulox_xor2_tg_1.area_um2`` stay open.
+   * - D16
+     - The first block holds the parity tree alone, because no AND cell exists yet, but
+       ulox_block.sv also has a, b and eq. The equivalence proof then fails by the plan's own
+       rule.
+     - high: the central block's proof fails
+     - The parity tree is its own module, ulox_parity, and the central block is proved against
+       it. ulox_block adds the comparator once ulox_nand2_1 and ulox_nor2_1 exist.
+     - Not built yet: the central block (plan step 6). ``brief:block:rtl`` and
+       ``brief:block:central`` stay open.
+
+Tap implants at the rails
+-------------------------
+
+A trial block of 640 ulox_inv_1, filled with ulox_tap (Ulox architecture, section 10), was clean in
+Magic's rules, but the kit's KLayout deck found 72 nsdm and psdm markers where a tap and a row cell
+sit diagonally across a rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - tap corner
+     - A tap and a row cell diagonally across VGND or VPWR meet on different implants, and the
+       KLayout deck reports nsdm and psdm markers at the corner.
+     - high: the routed block's DRC fails
+     - The tap keeps the row's own implant along each rail (nsdm along VGND, psdm along VPWR),
+       and every cell's nsdm and psdm reach 0.19 um (half of nsd.2) past the rails.
+     - ``make tap-corner``: signoff's DRC of an array that puts ulox_tap and ulox_inv_1
+       diagonally across both rails (tests/cases/tap_corner/).

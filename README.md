@@ -38,18 +38,27 @@ prints those rows after the verdict. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `ma
 
 ## What is built
 
-- The template (row, rails, tracks, pin stripes, wells, implants, tap spacing) is derived from
-  the kit's rules in `ulox/template.py`; `docs/template.md` is generated from it (`make docs`).
-- Cells are described in `ulox/cells/`, drawn by `ulox/layout/` and written to `build/gds/` by
-  gdstk. The LEF comes from that GDS through Magic (`make lef`); `make views` renews the committed
-  copies, which signoff's rebuilt check holds equal to the built ones.
-- Each cell's schematic (`cells/CELL/CELL.cdl`) and Verilog (`cells/CELL/CELL.v`) are source
-  files, written apart from the layout.
-- `make flexcell-probe` repeats the trial of c4m-flexcell's own cells at 2.38 um and writes
-  `docs/flexcell-probe.md`, the reason the layouts are drawn with gdstk.
+The library is drawn on a template that `ulox/template.py` derives from the kit's rules: the row,
+rails, tracks, pin stripes, wells, implants and tap spacing. `make docs` writes the template page,
+`doc/template.md`, which gives each number with the rule it comes from.
 
-Cells so far: ulox_inv_1 (Y = !A) and ulox_tap (the well tap). Their sizes are in their LEF
-views, their transistor widths in docs/template.md.
+Each cell is described in `ulox/cells/` and drawn by `ulox/layout/`, which writes
+`build/gds/CELL.gds` with gdstk. `make lef` makes the LEF from that GDS with Magic and stops when
+Magic's log reports an error in reading the GDS. `make views` copies the built LEF into the
+committed `cells/CELL/CELL.lef` and `lef/ulox_7t.lef`, which signoff's rebuilt check holds equal to
+the built ones. Each cell's schematic (`cells/CELL/CELL.cdl`) and Verilog (`cells/CELL/CELL.v`) are
+source files, written apart from the layout.
 
-Open items, one row each, are in `signoff/pending`. The project's answers to the design reviews
-are in `docs/review.md` and `doc/design_review.rst`.
+The cells so far are ulox_inv_1 (Y = !A) and ulox_tap, the well tap. You can find their sizes in
+their LEF views and their transistor widths on the template page.
+
+Two more targets run checks of their own:
+
+    make tap-corner       # signoff's DRC of an array of taps and inverters across both rails
+    make flexcell-probe   # c4m-flexcell's own cells at 2.38 um, written to doc/flexcell-probe.md
+
+The flexcell probe takes about 2 minutes. Its page records why the cells are drawn with gdstk and
+not with c4m-flexcell's generator.
+
+Open items stand in `signoff/pending`, one row each. The answers to the design reviews, with the
+test or run that covers each finding, are in `doc/design_review.rst`.
