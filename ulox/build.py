@@ -116,7 +116,7 @@ def lef(gds_dir: Path = BUILD / "gds", out: Path = BUILD / "lef") -> list[Path]:
         problems = lef_log_problems(log.read_text(), name)
         if problems:
             target.unlink()
-            raise RuntimeError(f"Magic's log of {name} reports {len(problems)} problems, first "
+            raise RuntimeError(f"Magic's log of {name} has {len(problems)} problem(s), the first "
                                f"{problems[0]}; see {log}")
         text = target.read_text()
         target.write_text(LEF_HEADER.format(src=f"build/gds/{name}.gds") + text)
