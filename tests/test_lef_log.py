@@ -22,19 +22,19 @@ def log(name: str) -> str:
 
 @pytest.mark.parametrize("cell", ["ulox_inv_1", "ulox_tap"])
 def test_clean_log_passes(cell):
-    assert build.lef_log_problems(log(f"clean_{cell}.log"), cell) == []
+    assert build.lef_log_problems(log(f"clean_{cell}.txt"), cell) == []
 
 
 # The kinds of problem in each captured log, read off its lines (see the fixture's README).
 NOT_READ = "no line 'Reading \"ulox_inv_1\".'"
 ERROR_LOGS = {
-    "gds_missing.log": {"GDS not opened", "cell not read", "empty cell made", "pin not found", NOT_READ},
-    "gds_empty.log": {"GDS read error", "cell not read", "empty cell made", "pin not found", NOT_READ},
-    "gds_truncated_head.log": {"GDS read error", "pin not found"},
-    "gds_truncated_tail.log": {"GDS read error"},
-    "gds_garbled.log": {"GDS read error", "cell not read", "empty cell made", "pin not found", NOT_READ},
-    "gds_bad_record.log": {"GDS read error", "pin not found"},
-    "cell_not_in_gds.log": {"cell not read", "empty cell made", "pin not found", NOT_READ},
+    "gds_missing.txt": {"GDS not opened", "cell not read", "empty cell made", "pin not found", NOT_READ},
+    "gds_empty.txt": {"GDS read error", "cell not read", "empty cell made", "pin not found", NOT_READ},
+    "gds_truncated_head.txt": {"GDS read error", "pin not found"},
+    "gds_truncated_tail.txt": {"GDS read error"},
+    "gds_garbled.txt": {"GDS read error", "cell not read", "empty cell made", "pin not found", NOT_READ},
+    "gds_bad_record.txt": {"GDS read error", "pin not found"},
+    "cell_not_in_gds.txt": {"cell not read", "empty cell made", "pin not found", NOT_READ},
 }
 
 
@@ -47,7 +47,7 @@ def test_error_log_fails(name):
 
 def test_truncated_tail_names_each_error_line():
     # Three "Error while reading cell" lines at byte 3144, the file's 3152 bytes less 8.
-    problems = build.lef_log_problems(log("gds_truncated_tail.log"), "ulox_inv_1")
+    problems = build.lef_log_problems(log("gds_truncated_tail.txt"), "ulox_inv_1")
     assert len(problems) == 3
     assert all("(byte position 3144): Unexpected EOF." in p for p in problems)
 
@@ -60,23 +60,23 @@ def test_truncated_tail_names_each_error_line():
     ("No port found with name A.", "pin not found"),
 ])
 def test_one_error_line_in_a_clean_log_fails(line, kind):
-    text = log("clean_ulox_inv_1.log") + line + "\n"
+    text = log("clean_ulox_inv_1.txt") + line + "\n"
     assert kinds(build.lef_log_problems(text, "ulox_inv_1")) == {kind}
 
 
 def test_empty_log_fails():
-    problems = build.lef_log_problems((CASES / "empty.log").read_text(), "ulox_inv_1")
+    problems = build.lef_log_problems((CASES / "empty.txt").read_text(), "ulox_inv_1")
     assert problems == ["no line 'Reading \"ulox_inv_1\".'",
                         "no line 'Generating LEF output ulox_inv_1.lef for cell ulox_inv_1:'"]
 
 
 def test_log_that_stops_after_the_read_fails():
-    problems = build.lef_log_problems((CASES / "stopped_after_read.log").read_text(), "ulox_inv_1")
+    problems = build.lef_log_problems((CASES / "stopped_after_read.txt").read_text(), "ulox_inv_1")
     assert problems == ["no line 'Generating LEF output ulox_inv_1.lef for cell ulox_inv_1:'"]
 
 
 def test_clean_log_of_another_cell_fails():
-    problems = build.lef_log_problems(log("clean_ulox_inv_1.log"), "ulox_tap")
+    problems = build.lef_log_problems(log("clean_ulox_inv_1.txt"), "ulox_tap")
     assert problems == ["no line 'Reading \"ulox_tap\".'",
                         "no line 'Generating LEF output ulox_tap.lef for cell ulox_tap:'"]
 
