@@ -57,10 +57,10 @@ views: $(STAMP)
 extract:
 	signoff extract $(SIGNOFF_CONFIG)
 
-# Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes docs/flexcell-probe.md
+# Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes doc/flexcell-probe.md
 # (about 2 minutes; not part of `make test`).
 flexcell-probe: $(STAMP)
-	$(PY) -m ulox.layout.flexcell_probe
+	$(PY) -m ulox.flexcell_probe
 
 # Builds the tap corner array from build/gds and runs its DRC alone. The verdict is PARTIAL
 # (exit 0) when the DRC passes, and FAIL (exit 1) stops make.

@@ -7,6 +7,7 @@ from math import lcm
 from pathlib import Path
 
 from ulox import tech
+from ulox.site import site_lef
 from ulox.template import SITE_NAME, SPEC_TRACKS_PER_ROW, TEMPLATE
 
 LIMITS_PATH = Path(__file__).resolve().parents[1] / "tests" / "cases" / "template_limits.toml"
@@ -25,17 +26,16 @@ um = tech.um
 
 def _site() -> dict[str, str]:
     """SYMMETRY, CLASS and SIZE of the SITE, read from the LEF text that ulox.build writes."""
-    from ulox.build import site_lef
     text = site_lef()
     out = {}
     for key in ("SYMMETRY", "CLASS"):
         m = re.search(rf"^\s*{key}\s+(.+?)\s*;", text, re.M)
         if not m:
-            raise ValueError(f"the SITE LEF from ulox.build has no {key}")
+            raise ValueError(f"the SITE LEF from ulox.site has no {key}")
         out[key] = m.group(1)
     m = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
     if not m:
-        raise ValueError("the SITE LEF from ulox.build has no SIZE")
+        raise ValueError("the SITE LEF from ulox.site has no SIZE")
     out["SIZE"] = (tech.um_to_nm(float(m.group(1))), tech.um_to_nm(float(m.group(2))))
     return out
 
