@@ -12,8 +12,9 @@ installs the pinned packages of `pyproject.toml` into it):
     make          # the main job: builds the library (venv, GDS, LEF, extraction)
     make test     # the tests and the sign-off
 
-`make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `lef`, `extract`, then
-`signoff run signoff/ulox.toml`, and prints the rows of `signoff/pending` after signoff's verdict.
+`make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `tap-corner`, `lef`,
+`extract`, then `signoff run signoff/ulox.toml`, and prints the rows of `signoff/pending` after
+signoff's verdict.
 It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` removes `build/`.
 
 ## Tools
@@ -52,12 +53,14 @@ source files, written apart from the layout.
 The cells so far are ulox_inv_1 (Y = !A) and ulox_tap, the well tap. You can find their sizes in
 their LEF views and their transistor widths on the template page.
 
-Two more targets run checks of their own:
+Two more targets can be run by themselves:
 
     make tap-corner       # signoff's DRC of an array of taps and inverters across both rails
     make flexcell-probe   # c4m-flexcell's own cells at 2.38 um, written to doc/flexcell-probe.md
 
-The flexcell probe takes about 2 minutes. Its page records why the cells are drawn with gdstk and
+signoff's abutment check pairs cells, so `make tap-corner` builds the corner where a tap and a row
+cell sit diagonally across a shared rail (tests/cases/tap_corner/), and `make test` runs it. The
+flexcell probe takes about 2 minutes and is not part of `make test`. Its page records why the cells are drawn with gdstk and
 not with c4m-flexcell's generator.
 
 Open items stand in `signoff/pending`, one row each. The answers to the design reviews, with the
