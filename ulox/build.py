@@ -1,20 +1,14 @@
-"""Build steps called by the Makefile: python -m ulox.build gds|lef|views|docs.
-
-gds    build/gds/CELL.gds from the cell descriptions (gdstk)
-lef    build/lef/CELL.lef from the GDS (Magic `lef write`, tcl/lef.tcl), and build/lef/site/ulox_7t.lef
-views  copies the freshly built LEF into the committed cells/CELL/CELL.lef and lef/ulox_7t.lef
-docs   doc/template.md from ulox.template
-"""
+"""Library build steps."""
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from ulox import tech
 from ulox.site import site_lef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,8 +83,7 @@ def lef_log_problems(log: str, cell: str) -> list[str]:
 def lef(gds_dir: Path = BUILD / "gds", out: Path = BUILD / "lef") -> list[Path]:
     from ulox.template import SITE_NAME
     out.mkdir(parents=True, exist_ok=True)
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
-        "libs.tech/magic" / (os.environ.get("PDK", "sky130A") + ".magicrc")
+    rc = tech.pdk_path() / "libs.tech" / "magic" / f"{tech.pdk_name()}.magicrc"
     if not rc.is_file():
         raise FileNotFoundError(f"Magic start-up file {rc} is missing")
     paths = []

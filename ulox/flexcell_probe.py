@@ -18,6 +18,7 @@ from importlib import metadata
 from pathlib import Path
 from typing import Callable, Iterable, Optional, Sequence
 
+from ulox import tech
 from ulox.tech import NM_PER_UM, um_to_nm
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -119,11 +120,7 @@ class Trial:
 
 
 def um(nm: Optional[int]) -> str:
-    """nm as um for the page: 2380 -> '2.38', 1000 -> '1.00', 895 -> '0.895'."""
-    if nm is None:
-        return "-"
-    s = f"{nm / NM_PER_UM:.3f}"
-    return s[:-1] if s.endswith("0") else s
+    return "-" if nm is None else tech.um(nm)
 
 
 def template_canvas() -> tuple[Canvas, dict[str, str]]:

@@ -1,6 +1,7 @@
 """The row's SITE in LEF."""
 from __future__ import annotations
 
+from ulox.tech import NM_PER_UM
 from ulox.template import SITE_NAME, TEMPLATE
 
 
@@ -10,6 +11,6 @@ def site_lef() -> str:
             f"SITE {SITE_NAME}\n"
             "  SYMMETRY Y ;\n"
             "  CLASS CORE ;\n"
-            f"  SIZE {TEMPLATE.site_width / 1000:.3f} BY {TEMPLATE.row_height / 1000:.3f} ;\n"
+            f"  SIZE {TEMPLATE.site_width / NM_PER_UM:.3f} BY {TEMPLATE.row_height / NM_PER_UM:.3f} ;\n"
             f"END {SITE_NAME}\n"
             "END LIBRARY\n")
