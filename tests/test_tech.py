@@ -1,12 +1,7 @@
-"""ulox.tech's named constants and extra layer numbers, found in the kit's own files.
+"""Kit rules of ulox.tech: the enclosure picks, and the constants and layers found in the kit's files.
 
-Drives: nothing; reads the kit's files under $PDK_ROOT/sky130A/libs.tech (PDK_ROOT defaults to
-/opt/pdk, as in the Makefile): the KLayout decks klayout/drc/sky130A_mr.drc and
-klayout/drc/sky130A.lydrc, KLayout's layer properties klayout/tech/sky130A.lyp, and Magic's
-technology file magic/sky130A.tech (its DRC rules, its CIF/GDS output and its GDS input rules).
-Measures: the value each file states for every CONSTANT_RULES entry (npc.1, npc.2, licon.15, LU.2),
-and the GDS layer/datatype it gives every KIT_EXTRA_LAYERS entry. Window: one read of each file.
-A missing kit file, or a value or number not found in it, fails the test; nothing is skipped.
+The kit's files are read under $PDK_ROOT/sky130A/libs.tech (PDK_ROOT defaults to /opt/pdk). A missing
+kit file, or a value not found in it, fails the test.
 """
 from __future__ import annotations
 
@@ -16,6 +11,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import pytest
+from pdkmaster.technology.property_ import Enclosure
 
 from ulox import tech
 
@@ -55,15 +51,14 @@ def test_missing_kit_file_fails():
 
 
 def test_every_constant_rule_is_checked_here():
-    assert set(tech.CONSTANT_RULES) == {"npc.1", "npc.2", "licon.15", "LU.2"}
+    assert set(tech.CONSTANT_RULES) == {"npc.1", "licon.15", "LU.2"}
 
 
-@pytest.mark.parametrize("name, check", [("npc.1", "width"), ("npc.2", "space")])
-def test_npc_rules_in_klayout_deck(name, check):
+def test_npc_1_in_klayout_deck():
     deck = kit_text("klayout/drc/sky130A_mr.drc")
-    m = re.search(rf"^npc\.{check}\(([\d.]+)\s*,[^)]*\)\.output\(\"{re.escape(name)}\"", deck, re.M)
-    assert m, f"sky130A_mr.drc has no npc.{check}(...).output(\"{name}\")"
-    assert um_to_nm(m.group(1)) == tech.CONSTANT_RULES[name][0] == tech.rule(name)
+    m = re.search(r"^npc\.width\(([\d.]+)\s*,[^)]*\)\.output\(\"npc\.1\"", deck, re.M)
+    assert m, "sky130A_mr.drc has no npc.width(...).output(\"npc.1\")"
+    assert um_to_nm(m.group(1)) == tech.CONSTANT_RULES["npc.1"][0] == tech.rule("npc.1")
 
 
 def test_licon_15_in_klayout_deck_and_magic():
@@ -161,3 +156,124 @@ def test_extra_layer_in_klayout_layer_properties(name):
 def test_extra_layer_in_magic_gds_input(name):
     assert tech.KIT_EXTRA_LAYERS[name] in magic_gds_input(), \
         f"Magic's GDS input does not read {name} {tech.KIT_EXTRA_LAYERS[name]}"
+
+
+# ---------------------------------------------------------------------------------------------
+# Enclosure picks, on a stand-in technology
+
+class Named:
+    def __init__(self, name: str):
+        self.name = name
+
+
+class Spacing:
+    """Stands in for PDKMaster's Spacing, which rules_from finds by its class name."""
+    def __init__(self, first: str, second: str, min_space: float):
+        self.primitives1, self.primitives2 = (Named(first),), (Named(second),)
+        self.min_space = min_space
+
+
+class Primitives:
+    """Looked up by name, iterated over as primitives, as PDKMaster's list is."""
+    def __init__(self, named: dict, others: list):
+        self.named, self.others = named, others
+
+    def __getitem__(self, name: str):
+        return self.named[name]
+
+    def __iter__(self):
+        return iter([*self.named.values(), *self.others])
+
+
+class Primitive:
+    def __init__(self, **attributes):
+        self.__dict__.update(attributes)
+
+
+# Each pair (smaller, larger) in um, unequal, and no number shared between pairs.
+PAIRS = {
+    "difftap": (0.04, 0.12), "poly": (0.05, 0.085), "li": (0.0, 0.08), "mcon_m1": (0.03, 0.06),
+    "via_m1": (0.055, 0.09), "well": (0.18, 0.23), "substrate": (0.34, 0.39),
+    "same_type": (0.13, 0.17), "nsdm": (0.125, 0.155),
+}
+
+# The side each rule takes, in nm: the kit's plain rule is the smaller number of its pair and its
+# one-direction rule the larger; a spacing or enclosure of a well or implant is the larger.
+PICKS = {
+    "licon.5a": 40, "licon.7": 120, "licon.8": 50, "licon.8a": 85, "li.5": 80, "m1.4": 30,
+    "via.4a": 55, "via.5a": 90, "difftap.8": 230, "difftap.9": 390, "difftap.11": 170,
+    "nsd.5a": 155,
+}
+
+
+def stand_in(larger_first: bool, drop: str | None = None):
+    """A technology with every enclosure pair in one order. Lists of layers are in another order
+    than the kit's, and psdm's enclosure (0.5 um) is unlike nsdm's, so a pick by position shows."""
+    def e(name: str) -> Enclosure:
+        small, large = PAIRS[name]
+        return Enclosure((large, small) if larger_first else (small, large))
+
+    licon_bottom = [("poly", e("poly")), ("difftap", e("difftap"))]
+    licon_bottom = [(n, v) for n, v in licon_bottom if n != drop]
+    named = {
+        "licon": Primitive(width=0.17, min_space=0.17,
+                           bottom=[Named(n) for n, _ in licon_bottom],
+                           min_bottom_enclosure=tuple(v for _, v in licon_bottom),
+                           top=[Named("li")], min_top_enclosure=(e("li"),)),
+        "mcon": Primitive(width=0.17, min_space=0.19, top=[Named("m1")],
+                          min_top_enclosure=(e("mcon_m1"),)),
+        "via": Primitive(width=0.15, bottom=[Named("m1")], min_bottom_enclosure=(e("via_m1"),)),
+        "mosgate": Primitive(min_w=0.42, min_polyactive_extension=0.13, min_contactgate_space=0.055),
+        "mosgate_sc": Primitive(min_w=0.36),
+        "difftap": Primitive(min_width=0.15, min_space=0.27, well=[Named("nwm")],
+                             min_well_enclosure=(e("well"),),
+                             min_substrate_enclosure=e("substrate"),
+                             min_substrate_enclosure_same_type=e("same_type"),
+                             implant=[Named("psdm"), Named("nsdm")],
+                             min_implant_enclosure=(Enclosure(0.5), e("nsdm"))),
+        "nwm": Primitive(min_width=0.84, min_space=1.27),
+        "nsdm": Primitive(min_width=0.38, min_space=0.38),
+        "poly": Primitive(min_width=0.15, min_space=0.21),
+        "li": Primitive(min_width=0.17, min_space=0.17),
+        "m1": Primitive(min_width=0.14, min_space=0.14),
+    }
+    spacings = [Spacing("difftap", "poly", 0.075), Spacing("inside(licon,poly)", "psdm", 0.11),
+                Spacing("licon", "difftap", 0.19)]
+    return Primitive(grid=0.005, primitives=Primitives(named, spacings))
+
+
+@pytest.mark.parametrize("larger_first", [False, True], ids=["smaller first", "larger first"])
+def test_enclosure_picks_in_both_orders(larger_first):
+    got = tech.rules_from(stand_in(larger_first))
+    assert {name: got[name].nm for name in PICKS} == PICKS
+
+
+def test_missing_enclosure_fails():
+    with pytest.raises(KeyError, match="no enclosure for poly"):
+        tech.rules_from(stand_in(False, drop="poly"))
+
+
+def test_enclosure_off_the_nm_fails():
+    technology = stand_in(False)
+    technology.primitives["mcon"].min_top_enclosure = (Enclosure((0.0305, 0.06)),)
+    with pytest.raises(ValueError, match="not a whole number of nm"):
+        tech.rules_from(technology)
+
+
+def test_kit_enclosures():
+    # The kit's values, in nm, as its DRC manual gives them (Periphery rules)
+    kit = {
+        "licon.5a": 40, "licon.7": 120, "licon.8": 50, "licon.8a": 80, "li.5": 80, "m1.4": 30,
+        "via.4a": 55, "via.5a": 85, "difftap.8": 180, "difftap.9": 340, "difftap.11": 130,
+        "nsd.5a": 125,
+    }
+    assert {name: tech.rule(name) for name in kit} == kit
+
+
+def test_rules_are_read_once():
+    assert tech.rules() is tech.rules()
+
+
+def test_unknown_rule_is_named():
+    with pytest.raises(KeyError, match="nokit.1"):
+        tech.rule("nokit.1")

@@ -78,24 +78,37 @@ def _spacing(tech, first: str, second: str) -> float:
 # tests/test_tech.py finds each value in the kit's Magic technology file or KLayout deck.
 CONSTANT_RULES = {
     "npc.1": (270, "min. npc width (KLayout deck npc.1)"),
-    "npc.2": (270, "min. npc spacing (KLayout deck npc.2)"),
     "licon.15": (100, "npc enclosure of poly licon (Magic grows NPC 0.1 um around poly contacts)"),
     "LU.2": (15000, "n-diffusion distance to a p-tap, and p-diffusion to an n-tap (LU.2, LU.3)"),
 }
 
 
-@lru_cache(maxsize=1)
-def rules() -> dict[str, Rule]:
-    """Every rule the project uses, by the kit's rule name."""
-    t = technology()
+def _enclosure(enclosures, layers, name: str):
+    """The enclosure that belongs to the layer called `name` in a primitive's list of layers."""
+    names = [layer.name for layer in layers]
+    if name not in names:
+        raise KeyError(f"PDKMaster gives no enclosure for {name}; it lists {names}")
+    return enclosures[names.index(name)]
+
+
+def rules_from(t) -> dict[str, Rule]:
+    """Every rule the project uses, by the kit's rule name, from a PDKMaster technology."""
     p = t.primitives
     licon, mcon, via = p["licon"], p["mcon"], p["via"]
     gate, gate_sc, difftap = p["mosgate"], p["mosgate_sc"], p["difftap"]
-    diff_enc = licon.min_bottom_enclosure[[b.name for b in licon.bottom].index("difftap")]
-    poly_enc = licon.min_bottom_enclosure[[b.name for b in licon.bottom].index("poly")]
-    li_enc = licon.min_top_enclosure[0]
-    m1_enc_mcon = mcon.min_top_enclosure[0]
-    m1_enc_via = via.min_bottom_enclosure[0]
+
+    # Enclosure pairs
+    # PDKMaster holds an asymmetric enclosure as two numbers in either order. The plain rules
+    # (licon.5a, licon.8, m1.4, via.4a) take the smaller number and the one-direction rules the
+    # larger; the well, implant and li1 rules take the larger.
+    diff_enc = _enclosure(licon.min_bottom_enclosure, licon.bottom, "difftap")
+    poly_enc = _enclosure(licon.min_bottom_enclosure, licon.bottom, "poly")
+    li_enc = _enclosure(licon.min_top_enclosure, licon.top, "li")
+    m1_enc_mcon = _enclosure(mcon.min_top_enclosure, mcon.top, "m1")
+    m1_enc_via = _enclosure(via.min_bottom_enclosure, via.bottom, "m1")
+    well_enc = _enclosure(difftap.min_well_enclosure, difftap.well, "nwm")
+    implant_enc = _enclosure(difftap.min_implant_enclosure, difftap.implant, "nsdm")
+
     pm = "PDKMaster "
     table = [
         ("x.1b", t.grid, pm + "tech.grid", "manufacturing grid"),
@@ -104,23 +117,21 @@ def rules() -> dict[str, Rule]:
         ("difftap.2_sc", gate_sc.min_w, pm + "mosgate_sc.min_w",
          "min. transistor width inside areaid.sc (nfet_01v8 in standard cells)"),
         ("difftap.3", difftap.min_space, pm + "difftap.min_space", "min. diff/tap spacing"),
-        ("difftap.8", difftap.min_well_enclosure[0].max(), pm + "difftap.min_well_enclosure",
+        ("difftap.8", well_enc.max(), pm + "difftap.min_well_enclosure",
          "nwell enclosure of p-diffusion and n-tap"),
         ("difftap.9", difftap.min_substrate_enclosure.max(), pm + "difftap.min_substrate_enclosure",
          "n-diffusion spacing to nwell"),
         ("difftap.11", difftap.min_substrate_enclosure_same_type.max(),
          pm + "difftap.min_substrate_enclosure_same_type", "p-tap spacing to nwell"),
         ("nwell.1", p["nwm"].min_width, pm + "nwm.min_width", "min. nwell width"),
-        ("nwell.2a", p["nwm"].min_space, pm + "nwm.min_space", "min. nwell spacing"),
         ("nsd.1", p["nsdm"].min_space, pm + "nsdm.min_space", "min. nsdm and psdm spacing"),
         ("nsd.2", p["nsdm"].min_width, pm + "nsdm.min_width", "min. nsdm and psdm width"),
-        ("nsd.5a", difftap.min_implant_enclosure[0].max(), pm + "difftap.min_implant_enclosure",
+        ("nsd.5a", implant_enc.max(), pm + "difftap.min_implant_enclosure[nsdm]",
          "nsdm and psdm enclosure of diffusion"),
         ("poly.1a", p["poly"].min_width, pm + "poly.min_width", "min. poly width"),
         ("poly.2", p["poly"].min_space, pm + "poly.min_space", "min. poly spacing"),
         ("poly.4", _spacing(t, "difftap", "poly"), pm + "Spacing(difftap,poly)",
          "poly spacing to diffusion"),
-        ("poly.7", gate.min_sd_width, pm + "mosgate.min_sd_width", "diffusion extension past a gate"),
         ("poly.8", gate.min_polyactive_extension, pm + "mosgate.min_polyactive_extension",
          "poly extension past diffusion (gate end cap)"),
         ("licon.1", licon.width, pm + "licon.width", "licon width (exact)"),
@@ -146,7 +157,6 @@ def rules() -> dict[str, Rule]:
         ("m1.1", p["m1"].min_width, pm + "m1.min_width", "min. met1 width"),
         ("m1.2", p["m1"].min_space, pm + "m1.min_space", "min. met1 spacing"),
         ("m1.4", m1_enc_mcon.min(), pm + "mcon.min_top_enclosure", "met1 enclosure of mcon"),
-        ("m1.5", m1_enc_mcon.max(), pm + "mcon.min_top_enclosure", "met1 enclosure of mcon in one direction"),
         ("via.1a", via.width, pm + "via.width", "via width (exact)"),
         ("via.4a", m1_enc_via.min(), pm + "via.min_bottom_enclosure", "met1 enclosure of via"),
         ("via.5a", m1_enc_via.max(), pm + "via.min_bottom_enclosure", "met1 enclosure of via in one direction"),
@@ -155,6 +165,12 @@ def rules() -> dict[str, Rule]:
     for name, (nm, text) in CONSTANT_RULES.items():
         out[name] = Rule(name, nm, "named constant (not in PDKMaster)", text)
     return out
+
+
+@lru_cache(maxsize=1)
+def rules() -> dict[str, Rule]:
+    """Every rule the project uses, read once from c4m-pdk-sky130's technology."""
+    return rules_from(technology())
 
 
 def rule(name: str) -> int:
