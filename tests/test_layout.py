@@ -1,14 +1,10 @@
-"""The layout generator's own checks, the drawn cells, and their GDS.
+"""Layout generator checks, drawn cells and their GDS.
 
-Drives: ulox.layout.geom.CellLayout with single shapes; ulox.layout.draw on the descriptions of
-ulox_inv_1 and ulox_tap; ulox.layout.gds.write, then gdstk.read_gds on the written file.
-Measures: LayoutError and the rule or layer it names; cell widths; pin stripes against the tracks
-y = 0.17 + 0.34 k um and the stripe centres x = 0.23 + 0.46 i um; the rectangles and labels read
-back from GDS, by GDS layer and datatype. Window: one shape, one cell or one GDS file a case.
-
-The expected numbers are typed here from the specification and the kit, not read from the
-template: the site (0.46 um), the tracks, the mcon (0.17 um) and the kit's GDS numbers, as the
-kit's KLayout layer properties (libs.tech/klayout/tech/sky130A.lyp) give them.
+Numbers are typed from the specification and the kit, never read from the template: the site
+(0.46 um), the tracks (y = 0.17 + 0.34 k um), the kit's rules in nm as its DRC manual gives them
+(x.1b 5, difftap.3 270, poly.1a 150, poly.2 210, poly.4 75, licon.1 170, licon.5a 40, licon.7 120,
+licon.8 50, licon.8a 80, licon.11 55, licon.14 190, li.1 170, li.3 170, li.5 80, ct.1 170, m1.1 140),
+and the GDS numbers of the kit's KLayout layer properties.
 """
 from __future__ import annotations
 
@@ -18,16 +14,21 @@ import gdstk
 import pytest
 
 from ulox import tech
-from ulox.cells import CELLS
+from ulox.build import _lef_pins
+from ulox.cells import CELLS, inv
+from ulox.layout import draw as draw_module
+from ulox.layout.describe import Contact, Gate, Pin, RowCell, Strap, TapCell
 from ulox.layout.draw import draw
 from ulox.layout.gds import write
 from ulox.layout.geom import CellLayout, LayoutError
+from ulox.template import TEMPLATE, Derived, Template, derive
 
 SITE_NM = 460
 ROW_NM = 2380
 TRACK_Y_NM = {k: 170 + 340 * k for k in range(7)}
 PIN_TRACKS = range(1, 6)
 MCON_HALF_NM = 85           # ct.1 = 0.17 um
+WIDTH_NM = {"ulox_inv_1": 3 * SITE_NM, "ulox_tap": SITE_NM}
 
 # The kit's GDS layer/datatype for each layer the generator draws.
 KIT_GDS = {
@@ -37,6 +38,30 @@ KIT_GDS = {
     "nwell.label": (64, 5), "pwell.pin": (122, 16), "pwell.label": (64, 59), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "areaid.sc": (81, 4), "prBoundary": (235, 4),
 }
+
+# Inverter columns
+# Drain on pin track 1: x = 230 + 460 = 690.
+# Gate: 690 - licon.1 / 2 - licon.11 - poly.1a / 2 = 690 - 85 - 55 - 75 = 475.
+# Source: 475 - 75 - 55 - 85 = 260, which puts its diffusion edge at 260 - 85 - licon.5a (40)
+# = 135 = difftap.3 / 2 from the left side.
+# Poly licon: 1380 - poly.2 / 2 - licon.8 - licon.1 / 2 = 1380 - 105 - 50 - 85 = 1140, so its pad
+# ends 105 = poly.2 / 2 from the right side.
+SOURCE_X, GATE_X, DRAIN_X, POLY_LICON_X = 260, 475, 690, 1140
+
+
+def inverter(source_x=SOURCE_X, gate_x=GATE_X, drain_x=DRAIN_X, contact_x=POLY_LICON_X,
+             length=150, columns=None, straps=None, pins=None, sites=3) -> RowCell:
+    """An inverter-like description; a test moves one column or swaps one list."""
+    if columns is None:
+        columns = [Contact(source_x, "VGND", "VPWR"), Gate(gate_x, "A", contact_x, length),
+                   Contact(drain_x, "Y", "Y")]
+    if straps is None:
+        straps = [Strap("VGND", source_x, "vgnd", "n"), Strap("VPWR", source_x, "p", "vpwr"),
+                  Strap("Y", drain_x, "n", "p")]
+    if pins is None:
+        pins = [Pin("A", site=2), Pin("Y", site=1, direction="output")]
+    return RowCell("probe_inv", sites, columns, straps, pins,
+                   ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
 
 
 @pytest.fixture(scope="module")
@@ -53,9 +78,9 @@ def blank() -> CellLayout:
 
 
 # ---------------------------------------------------------------------------------------------
-# geom's checks, one shape at a time.
+# Single shapes
 
-@pytest.mark.parametrize("corners", [(0, 0, 1000, 173), (2, 0, 1000, 170), (0, 0, 1001, 170)])
+@pytest.mark.parametrize("corners", [(0, 0, 1000, 171), (1, 0, 1000, 170), (0, 0, 1001, 170)])
 def test_off_grid_rectangle_names_x1b(corners):
     with pytest.raises(LayoutError, match=r"x\.1b"):
         blank().rect("li1", *corners)
@@ -66,14 +91,15 @@ def test_float_coordinate_is_refused():
         blank().rect("li1", 0, 0, 1000, 170.0)
 
 
-def test_under_min_width_names_the_rule():
-    with pytest.raises(LayoutError, match=r"li\.1"):
-        blank().rect("li1", 0, 0, 1000, 165)            # 0.165 um
-    blank().rect("li1", 0, 0, 1000, 170)                # 0.17 um passes
-    with pytest.raises(LayoutError, match=r"m1\.1"):
-        blank().rect("met1", 0, 0, 135, 1000)           # 0.135 um, m1.1 = 0.14 um
-    with pytest.raises(LayoutError, match=r"poly\.1a"):
-        blank().rect("poly", 0, 0, 145, 1000)
+@pytest.mark.parametrize("layer, rule, under, at", [
+    ("li1", r"li\.1", 165, 170),
+    ("met1", r"m1\.1", 135, 140),
+    ("poly", r"poly\.1a", 145, 150),
+])
+def test_min_width_just_under_and_at(layer, rule, under, at):
+    with pytest.raises(LayoutError, match=rule):
+        blank().rect(layer, 0, 0, 1000, under)
+    blank().rect(layer, 0, 0, 1000, at)
 
 
 @pytest.mark.parametrize("layer", ["li2", "met6", ""])
@@ -82,8 +108,10 @@ def test_unknown_layer_is_named(layer):
         blank().rect(layer, 0, 0, 170, 170)
 
 
-@pytest.mark.parametrize("layer, size", [("licon1", (170, 340)), ("licon1", (180, 180)),
-                                         ("mcon", (170, 190)), ("mcon", (340, 170))])
+@pytest.mark.parametrize("layer, size", [
+    ("licon1", (175, 170)), ("licon1", (170, 175)), ("licon1", (170, 340)),
+    ("mcon", (175, 170)), ("mcon", (170, 175)), ("mcon", (340, 170)),
+])
 def test_cut_not_017_square(layer, size):
     with pytest.raises(LayoutError, match="0.17 um square"):
         blank().rect(layer, 0, 0, *size)
@@ -98,7 +126,7 @@ def test_cut_017_square_passes():
 def test_label_checks():
     blank().label("li1.label", "A", 230, 510)
     with pytest.raises(LayoutError, match=r"x\.1b"):
-        blank().label("li1.label", "A", 232, 510)
+        blank().label("li1.label", "A", 231, 510)
     with pytest.raises(LayoutError, match=r"x\.1b"):
         blank().label("li1.label", "A", 230, 511)
     with pytest.raises(LayoutError, match="unknown layer 'li2.label'"):
@@ -106,22 +134,199 @@ def test_label_checks():
 
 
 def test_rectangle_without_area():
+    # li1.pin has no width rule of its own, so only the area check stands between it and GDS
     with pytest.raises(LayoutError, match="no area"):
-        blank().rect("li1", 0, 0, 0, 170)
+        blank().rect("li1.pin", 0, 0, 0, 170)
+    with pytest.raises(LayoutError, match="no area"):
+        blank().rect("li1.pin", 0, 170, 170, 170)
+    blank().rect("li1.pin", 0, 0, 5, 170)
 
 
 # ---------------------------------------------------------------------------------------------
-# The drawn cells.
+# Descriptions just past each check of the drawing
+
+def test_inverter_columns_are_the_hand_sums():
+    assert inv.description().columns == inverter().columns
+    draw(inverter())
+
+
+@pytest.mark.parametrize("sites", [0, -1, 1.5, "1", True])
+def test_sites_must_be_a_whole_positive_count(sites):
+    with pytest.raises(LayoutError, match="whole number of sites"):
+        draw(TapCell("probe_tap", sites=sites))
+    with pytest.raises(LayoutError, match="whole number of sites"):
+        draw(inverter(sites=sites))
+
+
+def test_one_site_tap_draws():
+    assert draw(TapCell("probe_tap", sites=1)).width == 460
+
+
+def test_row_cell_needs_both_kinds_of_column():
+    gate = Gate(GATE_X, "A", POLY_LICON_X)
+    contacts = [Contact(SOURCE_X, "VGND", "VPWR"), Contact(DRAIN_X, "Y", "Y")]
+    with pytest.raises(LayoutError, match="needs contact and gate columns"):
+        draw(inverter(columns=contacts, pins=[]))
+    with pytest.raises(LayoutError, match="needs contact and gate columns"):
+        draw(inverter(columns=[gate], straps=[], pins=[]))
+
+
+def test_columns_right_to_left_are_refused():
+    # Drawn as given, the diffusion would run from the last contact to the first and leave both
+    # contact columns outside it.
+    with pytest.raises(LayoutError, match="left-to-right"):
+        draw(inverter(columns=list(reversed(inverter().columns))))
+
+
+@pytest.mark.parametrize("case, inside, past", [
+    # Left: the diffusion edge is x - 85 - 40; 260 leaves 135 = difftap.3 / 2, 255 leaves 130.
+    ("left", {"source_x": 260}, {"source_x": 255}),
+    # Right: 1380 - (x + 125); 1120 leaves 135, 1125 leaves 130.
+    ("right", {"drain_x": 1120}, {"drain_x": 1125}),
+])
+def test_diffusion_side_clearance(case, inside, past):
+    draw(inverter(**inside))
+    with pytest.raises(LayoutError, match=r"difftap\.3 / 2"):
+        draw(inverter(**past))
+
+
+@pytest.mark.parametrize("case, inside, past", [
+    # Drain licon edge 690 - 85 = 605, gate edge 475 + 75 = 550: 55 nm = licon.11. At 685, 50 nm.
+    ("right of the gate", {"drain_x": 690}, {"drain_x": 685}),
+    # Source licon edge 260 + 85 = 345, gate edge 475 - 75 = 400: 55 nm. At 265, 50 nm.
+    ("left of the gate", {"source_x": 260}, {"source_x": 265}),
+])
+def test_licon_11_to_the_gate(case, inside, past):
+    draw(inverter(**inside))
+    with pytest.raises(LayoutError, match=r"licon\.11"):
+        draw(inverter(**past))
+
+
+@pytest.mark.parametrize("length", [151, 145, 155])
+def test_gate_length_must_halve_onto_the_grid(length):
+    # Halved by 2 onto the 5 nm grid, a 151 nm gate would be drawn 150 nm long without a word.
+    with pytest.raises(LayoutError, match="does not halve"):
+        draw(inverter(length=length))
+
+
+def test_gate_length_under_poly_1a():
+    # 140 nm is the first length under poly.1a = 150 nm whose halves lie on the grid.
+    with pytest.raises(LayoutError, match=r"poly\.1a"):
+        draw(inverter(length=140))
+    draw(inverter(length=150))
+
+
+def test_gate_length_defaults_to_poly_1a():
+    assert Gate(0, "A", 0).length == 150
+
+
+@pytest.mark.parametrize("case, inside, past", [
+    # Right: pad edge x + 85 + 50; 1380 - (1140 + 135) = 105 = poly.2 / 2, 1145 leaves 100.
+    ("right", POLY_LICON_X, 1145),
+    # Left: pad edge x - 135; 240 - 135 = 105, 235 leaves 100.
+    ("left", 240, 235),
+])
+def test_poly_pad_half_poly_2_from_the_side(case, inside, past):
+    draw(inverter(contact_x=inside))
+    with pytest.raises(LayoutError, match=r"half of poly\.2"):
+        draw(inverter(contact_x=past))
+
+
+def moved_poly_licon_row(shift: int) -> Template:
+    """The template with its poly licon row moved up by `shift` nm and nothing else changed."""
+    values = dict(TEMPLATE.values)
+    for name in ("poly_licon_bottom", "poly_licon_top"):
+        values[name] = Derived(name, TEMPLATE.values[name].nm + shift, "moved by the test", ())
+    return Template(values)
+
+
+@pytest.mark.parametrize("case, inside, past", [
+    # The pad reaches licon.8a = 80 below the licon row, which starts 190 (licon.14) above the
+    # n-diffusion: 110 to spare over poly.4 = 75. Down 35 leaves 75; down 40 leaves 70.
+    ("n-diffusion", -35, -40),
+    # Above, the row ends 190 + 170 = 360 over the n-diffusion, which lies 595 (the n/p gap)
+    # under the p-diffusion: 595 - 360 - 80 = 155 to spare. Up 80 leaves 75; up 85 leaves 70.
+    ("p-diffusion", 80, 85),
+])
+def test_poly_pad_poly_4_from_diffusion(monkeypatch, case, inside, past):
+    monkeypatch.setattr(draw_module, "T", moved_poly_licon_row(inside))
+    draw(inverter())
+    monkeypatch.setattr(draw_module, "T", moved_poly_licon_row(past))
+    with pytest.raises(LayoutError, match=r"poly\.4"):
+        draw(inverter())
+
+
+def test_no_licon_fits_a_narrow_nfet(monkeypatch):
+    # A licon with licon.7 at both ends needs 170 + 2 x 120 = 410 nm of n-diffusion. The template
+    # accepts any Wn from difftap.2_sc (360 nm) up, so Wn = 405 nm must be refused here.
+    monkeypatch.setattr(draw_module, "T", derive(wn_nm=410))
+    draw(inverter())
+    monkeypatch.setattr(draw_module, "T", derive(wn_nm=405))
+    with pytest.raises(LayoutError, match="no licon fits"):
+        draw(inverter())
+
+
+@pytest.mark.parametrize("strap", [Strap("Y", DRAIN_X + 5, "n", "p"),
+                                   Strap("Y", DRAIN_X, "n", "vdd")])
+def test_strap_to_a_level_without_licon(strap):
+    with pytest.raises(LayoutError, match="which has no licon there"):
+        draw(inverter(straps=[strap]))
+
+
+@pytest.mark.parametrize("first, last", [(0, 2), (4, 6), (3, 3), (3, 2)])
+def test_pin_tracks_outside_1_to_5(first, last):
+    with pytest.raises(LayoutError, match=r"tracks 1\.\.5"):
+        draw(inverter(pins=[Pin("A", 2, first, last)]))
+
+
+@pytest.mark.parametrize("first, last", [(1, 2), (4, 5), (1, 5)])
+def test_pin_tracks_inside_1_to_5(first, last):
+    draw(inverter(pins=[Pin("A", 2, first, last)]))
+
+
+def test_pin_defaults_to_tracks_1_to_5():
+    pin = Pin("A", 0)
+    assert (pin.first, pin.last) == (1, 5)
+
+
+def shifted_left_cell(shift: int) -> RowCell:
+    """The inverter moved right by `shift` nm, with a pin B on site 0 over its first column."""
+    x0, x1, x2 = SOURCE_X + shift, GATE_X + shift, DRAIN_X + shift
+    columns = [Contact(x0, "B", "B"), Gate(x1, "A", POLY_LICON_X), Contact(x2, "Y", "Y")]
+    straps = [Strap("B", x0, "n", "p"), Strap("Y", x2, "n", "p")]
+    return inverter(columns=columns, straps=straps, pins=[Pin("B", 0), Pin("A", 2)])
+
+
+@pytest.mark.parametrize("case, inside, past", [
+    # Left: pin B at x = 230 widens to cover the licon at x, out to 230 - (x - 230) - 85. With
+    # x = 290 that is 85 = li.3 / 2 from the side; with 295, 80.
+    ("left", lambda: shifted_left_cell(30), lambda: shifted_left_cell(35)),
+    # Right: pin A at x = 1150 widens over the drain licons at x, out to 1150 + (1150 - x) + 85.
+    # With x = 1090 that is 1295, 85 from the side; with 1085, 1300, 80 from it.
+    ("right", lambda: inverter(drain_x=1090), lambda: inverter(drain_x=1085)),
+])
+def test_pin_stripe_half_li_3_from_the_side(case, inside, past):
+    draw(inside())
+    with pytest.raises(LayoutError, match=r"half of li\.3"):
+        draw(past())
+
+
+@pytest.mark.parametrize("site", [-1, 3])
+def test_pin_site_outside_the_cell(site):
+    # A 3-site cell holds pin sites 0..2
+    with pytest.raises(LayoutError, match=r"half of li\.3"):
+        draw(inverter(pins=[Pin("A", site)]))
+
+
+# ---------------------------------------------------------------------------------------------
+# The drawn cells
 
 def test_cells_draw(cells):
     assert set(cells) == {"ulox_inv_1", "ulox_tap"}
-    inv, tapc = cells["ulox_inv_1"], cells["ulox_tap"]
-    assert inv.height == tapc.height == ROW_NM
-    assert inv.width % SITE_NM == 0 and inv.width <= 3 * SITE_NM       # 1.38 um or less
-    assert tapc.width == SITE_NM
-    for c in cells.values():
+    for name, c in cells.items():
+        assert (c.width, c.height) == (WIDTH_NM[name], ROW_NM), name
         for layer in ("prBoundary", "areaid.sc"):
-            assert [box(r) for r in c.on(layer)] == [(0, 0, c.width, ROW_NM)], layer
+            assert [box(r) for r in c.on(layer)] == [(0, 0, WIDTH_NM[name], ROW_NM)], layer
 
 
 def pin_stripes(cell: CellLayout) -> list:
@@ -129,18 +334,26 @@ def pin_stripes(cell: CellLayout) -> list:
 
 
 def test_inverter_has_pins_a_and_y(cells):
-    inv = cells["ulox_inv_1"]
-    assert len(pin_stripes(inv)) == 2
-    assert sorted(l.text for l in inv.labels if l.layer == "li1.pin") == ["A", "Y"]
+    inv_cell = cells["ulox_inv_1"]
+    assert len(pin_stripes(inv_cell)) == 2
+    assert sorted(l.text for l in inv_cell.labels if l.layer == "li1.pin") == ["A", "Y"]
+
+
+def test_tap_has_no_pin_stripes(cells):
     assert pin_stripes(cells["ulox_tap"]) == []
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+ROW_CELLS = sorted(name for name, factory in CELLS.items() if isinstance(factory(), RowCell))
+
+
+@pytest.mark.parametrize("name", ROW_CELLS)
 def test_pin_stripes_on_the_template(cells, name):
     """Each li1 pin stripe is centred on x = 0.23 + 0.46 i um and holds an mcon landing (0.17 um
     square centred on the stripe and on the track) on at least two of the tracks k = 1..5."""
     cell = cells[name]
-    for s in pin_stripes(cell):
+    stripes = pin_stripes(cell)
+    assert stripes, f"{name} has no pin stripes"
+    for s in stripes:
         xc2 = s.x0 + s.x1                        # twice the centre, to stay in whole nm
         assert (xc2 - SITE_NM) % (2 * SITE_NM) == 0, f"{name}: stripe centre {xc2 / 2} nm"
         xc = xc2 // 2
@@ -154,8 +367,30 @@ def test_pin_stripes_on_the_template(cells, name):
         assert len(labels) == 1
 
 
+def test_supply_labels(cells):
+    def texts(cell, layer):
+        return sorted(l.text for l in cell.labels if l.layer == layer)
+    inv_cell, tap_cell = cells["ulox_inv_1"], cells["ulox_tap"]
+    assert texts(inv_cell, "met1.pin") == ["VGND", "VPWR"]
+    assert texts(inv_cell, "pwell.pin") == ["VNB"]
+    assert texts(inv_cell, "nwell.pin") == ["VPB"]
+    assert texts(tap_cell, "met1.pin") == ["VGND", "VPWR"]
+    assert texts(tap_cell, "pwell.pin") == texts(tap_cell, "nwell.pin") == []
+
+
+def test_lef_pin_uses():
+    assert _lef_pins(inv.description()) == [
+        ("A", "input", "signal"), ("VGND", "inout", "ground"), ("VNB", "inout", "ground"),
+        ("VPB", "inout", "power"), ("VPWR", "inout", "power"), ("Y", "output", "signal")]
+    assert _lef_pins(TapCell("probe_tap")) == [("VGND", "inout", "ground"),
+                                               ("VPWR", "inout", "power")]
+    with pytest.raises(ValueError, match="port B has no pin"):
+        _lef_pins(RowCell("probe_inv", 3, inverter().columns, pins=[Pin("A", 2)],
+                          ports=("A", "B")))
+
+
 # ---------------------------------------------------------------------------------------------
-# GDS.
+# GDS
 
 def test_project_layers_are_the_kit_numbers():
     assert {name: tech.layers()[name] for name in KIT_GDS} == KIT_GDS
@@ -193,3 +428,15 @@ def test_gds_round_trip(cells, tmp_path, name):
     else:
         assert {(65, 20), (66, 20), (67, 20), (68, 20), (64, 20), (93, 44), (94, 20), (95, 20),
                 (81, 4)} <= drawn
+
+
+def test_gds_of_the_boundary_in_um(cells, tmp_path):
+    # The GDS user unit is 1 um: the inverter's boundary reads back as 1.38 x 2.38 um.
+    path = write(cells["ulox_inv_1"], tmp_path / "inv.gds")
+    lib = gdstk.read_gds(str(path))
+    assert lib.unit == pytest.approx(1e-6)
+    boundary = [p for p in lib.top_level()[0].polygons if (p.layer, p.datatype) == (235, 4)]
+    assert len(boundary) == 1
+    xs = sorted({round(x, 6) for x, _ in boundary[0].points})
+    ys = sorted({round(y, 6) for _, y in boundary[0].points})
+    assert (xs, ys) == ([0, 1.38], [0, 2.38])

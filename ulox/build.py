@@ -36,13 +36,12 @@ def gds(out: Path = BUILD / "gds") -> list[Path]:
 
 def _lef_pins(desc) -> list[tuple[str, str, str]]:
     """(name, Magic port class, Magic port use) for every port of a cell, in port order."""
+    from ulox.layout.describe import SUPPLY_USE
     pins = []
     directions = {p.net: p.direction for p in getattr(desc, "pins", [])}
     for port in desc.ports:
-        if port in ("VGND", "VNB"):
-            pins.append((port, "inout", "ground"))
-        elif port in ("VPWR", "VPB"):
-            pins.append((port, "inout", "power"))
+        if port in SUPPLY_USE:
+            pins.append((port, "inout", SUPPLY_USE[port]))
         elif port in directions:
             pins.append((port, directions[port], "signal"))
         else:

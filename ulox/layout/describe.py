@@ -1,9 +1,17 @@
-"""What a cell description holds: columns of diffusion contacts and gates along the row, li1
-straps that join nets, and pins on named tracks. ulox/cells/ writes descriptions; ulox.layout.draw
-turns them into rectangles."""
+"""Cell descriptions: contact and gate columns, li1 straps and pins."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+
+from ulox import tech
+from ulox.template import TEMPLATE
+
+# Supply ports
+# VGND and VPWR are the rails. VNB and VPB are the bodies (substrate and nwell), labelled on a row
+# cell and tied to the rails inside the tap.
+GROUND, POWER = "VGND", "VPWR"
+GROUND_BODY, POWER_BODY = "VNB", "VPB"
+SUPPLY_USE = {GROUND: "ground", POWER: "power", GROUND_BODY: "ground", POWER_BODY: "power"}
 
 
 @dataclass(frozen=True)
@@ -22,7 +30,7 @@ class Gate:
     x: int
     net: str
     contact_x: int
-    length: int = 150
+    length: int = tech.rule("poly.1a")
 
 
 @dataclass(frozen=True)
@@ -42,21 +50,9 @@ class Pin:
     horizontal track `first` to track `last`."""
     net: str
     site: int
-    first: int = 1
-    last: int = 5
+    first: int = TEMPLATE.first_pin_track
+    last: int = TEMPLATE.last_pin_track
     direction: str = "input"
-
-
-@dataclass(frozen=True)
-class Device:
-    """A transistor the description intends: for the reader and for the schematic's comments."""
-    name: str
-    kind: str
-    w_nm: int
-    l_nm: int
-    d: str
-    g: str
-    s: str
 
 
 @dataclass
@@ -67,7 +63,6 @@ class RowCell:
     columns: list[Contact | Gate]
     straps: list[Strap] = field(default_factory=list)
     pins: list[Pin] = field(default_factory=list)
-    devices: list[Device] = field(default_factory=list)
     ports: tuple[str, ...] = ()
 
 
@@ -76,4 +71,4 @@ class TapCell:
     """A well tap: a p-tap under VGND and an n-tap under VPWR, each strapped to its rail."""
     name: str
     sites: int = 1
-    ports: tuple[str, ...] = ("VGND", "VNB", "VPB", "VPWR")
+    ports: tuple[str, ...] = (GROUND, POWER)

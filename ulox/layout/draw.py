@@ -1,13 +1,9 @@
-"""Turn a cell description into rectangles on the kit's layers.
-
-Every size comes from the template (ulox.template) or a kit rule (ulox.tech); nothing is typed
-here. The frame (boundary, areaid.sc, wells, implants, rails and their labels) is the same for
-every row cell, so that any two cells abut in any flip.
-"""
+"""Cell descriptions to rectangles on the kit's layers."""
 from __future__ import annotations
 
 from ulox import tech
-from ulox.layout.describe import Contact, Gate, Pin, RowCell, TapCell
+from ulox.layout.describe import (GROUND, GROUND_BODY, POWER, POWER_BODY, Contact, Gate, Pin,
+                                  RowCell, TapCell)
 from ulox.layout.geom import CellLayout, LayoutError
 from ulox.template import TEMPLATE as T
 
@@ -27,11 +23,18 @@ def _licon_stack(y0: int, y1: int, enclosure: int) -> list[tuple[int, int]]:
     return [(start + i * (w + s), start + i * (w + s) + w) for i in range(n)]
 
 
+def _cell(desc: RowCell | TapCell) -> CellLayout:
+    sites = desc.sites
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+        raise LayoutError(f"{desc.name}: sites = {sites!r}; a cell is a whole number of sites, "
+                          "at least one")
+    return CellLayout(desc.name, sites * T.site_width, T.row_height)
+
+
 def frame(cell: CellLayout, *, tap: bool = False) -> None:
-    """Boundary, areaid.sc, nwell, implants, rails with mcons, and the supply labels."""
+    """Boundary, areaid.sc, nwell, implants, rails with mcons, and the supply labels. The frame is
+    the same for every row cell, so that any two cells abut in any flip."""
     w, h = cell.width, cell.height
-    if w % T.site_width:
-        raise LayoutError(f"{cell.name}: width {w} nm is not a whole number of sites")
     cell.rect("prBoundary", 0, 0, w, h)
     cell.rect("areaid.sc", 0, 0, w, h)
     ov = T.nwell_overhang
@@ -48,7 +51,7 @@ def frame(cell: CellLayout, *, tap: bool = False) -> None:
         cell.rect("psdm", 0, T.psdm_bottom, w, h + over)
     half_m1, half_li = T.met1_rail_width // 2, T.li1_rail_width // 2
     c = r("ct.1") // 2
-    for y, net in ((0, "VGND"), (h, "VPWR")):
+    for y, net in ((0, GROUND), (h, POWER)):
         cell.rect("met1", 0, y - half_m1, w, y + half_m1)
         cell.rect("li1", 0, y - half_li, w, y + half_li)
         for i in range(w // T.site_width):
@@ -59,16 +62,17 @@ def frame(cell: CellLayout, *, tap: bool = False) -> None:
         cell.label("met1.pin", net, x, y)
         cell.label("met1.label", net, x, y)
     if tap:
-        return  # the tap ties the bodies to the rails: VNB and VPB are VGND and VPWR there
-    # Body labels: VNB on the substrate (pwell purposes), VPB on the nwell, at the rails.
+        return  # the tap ties the bodies to the rails, so it has no body labels
+
+    # Label the bodies at the rails: substrate on pwell purposes, then nwell
     x = T.pin_x(0)
     mid = half_li // 2 // T.grid * T.grid
     cell.rect("pwell.pin", x - c, 0, x + c, half_li)
-    cell.label("pwell.pin", "VNB", x, mid)
-    cell.label("pwell.label", "VNB", x, mid)
+    cell.label("pwell.pin", GROUND_BODY, x, mid)
+    cell.label("pwell.label", GROUND_BODY, x, mid)
     cell.rect("nwell.pin", x - c, h - half_li, x + c, h)
-    cell.label("nwell.pin", "VPB", x, h - mid)
-    cell.label("nwell.label", "VPB", x, h - mid)
+    cell.label("nwell.pin", POWER_BODY, x, h - mid)
+    cell.label("nwell.label", POWER_BODY, x, h - mid)
 
 
 def _levels(desc: RowCell) -> dict[tuple[str, int], tuple[int, int]]:
@@ -89,7 +93,7 @@ def _levels(desc: RowCell) -> dict[tuple[str, int], tuple[int, int]]:
 
 
 def draw_row_cell(desc: RowCell) -> CellLayout:
-    cell = CellLayout(desc.name, desc.sites * T.site_width, T.row_height)
+    cell = _cell(desc)
     frame(cell)
     lw, e = r("licon.1"), r("licon.7")
     half = lw // 2
@@ -119,10 +123,15 @@ def draw_row_cell(desc: RowCell) -> CellLayout:
                     cell.rect("licon1", col.x - half, b, col.x + half, t)
 
     # Gates, their poly strips and poly licons.
+    pb, pt = T.poly_licon_bottom, T.poly_licon_top
+    py0, py1 = pb - r("licon.8a"), pt + r("licon.8a")
+    if T.pdiff_bottom - py1 < r("poly.4") or py0 - T.ndiff_top < r("poly.4"):
+        raise LayoutError(f"{desc.name}: poly pad comes within poly.4 of diffusion")
     for g in gates:
         gl = g.length
-        if gl < r("poly.1a"):
-            raise LayoutError(f"{desc.name}: gate length {gl} nm is under poly.1a")
+        if gl % (2 * T.grid):
+            raise LayoutError(f"{desc.name}: gate length {gl} nm at x = {g.x} nm does not halve "
+                              f"onto the {T.grid} nm grid")
         for col in contacts:
             gap = abs(col.x - g.x) - half - gl // 2
             if gap < r("licon.11"):
@@ -130,16 +139,12 @@ def draw_row_cell(desc: RowCell) -> CellLayout:
                                   f"at x = {g.x} nm, under licon.11 = {r('licon.11')} nm")
         cell.rect("poly", g.x - gl // 2, T.ndiff_bottom - r("poly.8"),
                   g.x + gl // 2, T.pdiff_top + r("poly.8"))
-        pb, pt = T.poly_licon_bottom, T.poly_licon_top
         cx = g.contact_x
         cell.rect("licon1", cx - half, pb, cx + half, pt)
         px0, px1 = cx - half - r("licon.8"), cx + half + r("licon.8")
-        py0, py1 = pb - r("licon.8a"), pt + r("licon.8a")
         if px0 < r("poly.2") // 2 or cell.width - px1 < r("poly.2") // 2:
             raise LayoutError(f"{desc.name}: poly pad at x = {cx} nm comes within half of poly.2 "
                               "of a side")
-        if T.pdiff_bottom - py1 < r("poly.4") or py0 - T.ndiff_top < r("poly.4"):
-            raise LayoutError(f"{desc.name}: poly pad comes within poly.4 of diffusion")
         cell.rect("poly", px0, py0, px1, py1)
         cell.rect("poly", min(g.x - gl // 2, px0), py0, max(g.x + gl // 2, px1), py1)
     cell.rect("npc", 0, T.npc_bottom, cell.width, T.npc_top)
@@ -192,10 +197,9 @@ def _pin(cell: CellLayout, desc: RowCell, p: Pin, levels) -> None:
 
 
 def draw_tap_cell(desc: TapCell) -> CellLayout:
-    cell = CellLayout(desc.name, desc.sites * T.site_width, T.row_height)
+    cell = _cell(desc)
     frame(cell, tap=True)
     side = T.diff_side_clearance
-    edge = r("difftap.3") // 2
     lw = r("licon.1") // 2
     x0, x1 = side, cell.width - side
     half_li = T.li1_rail_width // 2

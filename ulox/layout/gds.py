@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from ulox import tech
-from ulox.layout.geom import CellLayout, LayoutError
+from ulox.layout.geom import CellLayout
 
 UNIT = 1e-6        # user unit: 1 um
 PRECISION = 1e-9   # database unit: 1 nm
@@ -16,15 +16,15 @@ def to_library(cell: CellLayout) -> gdstk.Library:
     lib = gdstk.Library(name="ulox", unit=UNIT, precision=PRECISION)
     top = lib.new_cell(cell.name)
     layers = tech.layers()
+    per_um = tech.NM_PER_UM
     for r in cell.rects:
-        if r.layer not in layers:
-            raise LayoutError(f"{cell.name}: no GDS number for layer {r.layer!r}")
         layer, datatype = layers[r.layer]
-        top.add(gdstk.rectangle((r.x0 / 1000, r.y0 / 1000), (r.x1 / 1000, r.y1 / 1000),
+        top.add(gdstk.rectangle((r.x0 / per_um, r.y0 / per_um), (r.x1 / per_um, r.y1 / per_um),
                                 layer=layer, datatype=datatype))
     for lab in cell.labels:
         layer, texttype = layers[lab.layer]
-        top.add(gdstk.Label(lab.text, (lab.x / 1000, lab.y / 1000), layer=layer, texttype=texttype))
+        top.add(gdstk.Label(lab.text, (lab.x / per_um, lab.y / per_um), layer=layer,
+                            texttype=texttype))
     return lib
 
 

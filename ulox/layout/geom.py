@@ -1,14 +1,10 @@
-"""Rectangles and labels on the kit's layers, with the checks every drawn shape must pass.
-
-Coordinates are integers in nm. A shape off the manufacturing grid, narrower than its layer's
-minimum width, or on a layer the kit table does not hold raises LayoutError, naming the cell,
-layer, rule and place.
-"""
+"""Rectangles and labels on the kit's layers, in integer nm."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from ulox import tech
+from ulox.tech import um
 
 
 class LayoutError(ValueError):
@@ -36,10 +32,6 @@ class Label:
     y: int
 
 
-def _um(nm: int) -> str:
-    return f"{nm / tech.NM_PER_UM:g}"
-
-
 @dataclass
 class CellLayout:
     name: str
@@ -60,34 +52,36 @@ class CellLayout:
             raise LayoutError(f"{self.name}: label {text!r} on unknown layer {layer!r}")
         grid = tech.rule("x.1b")
         if x % grid or y % grid:
-            raise LayoutError(f"{self.name}: label {text!r} at ({_um(x)}, {_um(y)}) um is off the "
-                              f"{_um(grid)} um grid (x.1b)")
+            raise LayoutError(f"{self.name}: label {text!r} at ({um(x)}, {um(y)}) um is off the "
+                              f"{um(grid)} um grid (x.1b)")
         lab = Label(layer, text, x, y)
         self.labels.append(lab)
         return lab
 
     def check(self, r: Rect) -> None:
+        """Refuse a shape on an unknown layer, off the grid, without area, under its layer's
+        width rule, or a cut that is not exactly square at the kit's size."""
         if r.layer not in tech.layers():
             raise LayoutError(f"{self.name}: unknown layer {r.layer!r}; known: "
                               f"{', '.join(sorted(tech.layers()))}")
         grid = tech.rule("x.1b")
         for v in (r.x0, r.y0, r.x1, r.y1):
             if not isinstance(v, int) or v % grid:
-                raise LayoutError(f"{self.name}: {r.layer} rectangle ({_um(r.x0)}, {_um(r.y0)}; "
-                                  f"{_um(r.x1)}, {_um(r.y1)}) um is off the {_um(grid)} um grid (x.1b)")
+                raise LayoutError(f"{self.name}: {r.layer} rectangle ({um(r.x0)}, {um(r.y0)}; "
+                                  f"{um(r.x1)}, {um(r.y1)}) um is off the {um(grid)} um grid (x.1b)")
         if r.x0 == r.x1 or r.y0 == r.y1:
-            raise LayoutError(f"{self.name}: {r.layer} rectangle at ({_um(r.x0)}, {_um(r.y0)}) um "
+            raise LayoutError(f"{self.name}: {r.layer} rectangle at ({um(r.x0)}, {um(r.y0)}) um "
                               "has no area")
         rule = tech.MIN_WIDTH_RULE.get(r.layer)
         if rule and r.width < tech.rule(rule):
-            raise LayoutError(f"{self.name}: {r.layer} rectangle ({_um(r.x0)}, {_um(r.y0)}; "
-                              f"{_um(r.x1)}, {_um(r.y1)}) um is {_um(r.width)} um wide, under "
-                              f"{rule} = {_um(tech.rule(rule))} um")
+            raise LayoutError(f"{self.name}: {r.layer} rectangle ({um(r.x0)}, {um(r.y0)}; "
+                              f"{um(r.x1)}, {um(r.y1)}) um is {um(r.width)} um wide, under "
+                              f"{rule} = {um(tech.rule(rule))} um")
         if r.layer in ("licon1", "mcon"):
             exact = tech.rule("licon.1" if r.layer == "licon1" else "ct.1")
             if (r.x1 - r.x0, r.y1 - r.y0) != (exact, exact):
-                raise LayoutError(f"{self.name}: {r.layer} at ({_um(r.x0)}, {_um(r.y0)}) um is not "
-                                  f"{_um(exact)} um square")
+                raise LayoutError(f"{self.name}: {r.layer} at ({um(r.x0)}, {um(r.y0)}) um is not "
+                                  f"{um(exact)} um square")
 
     def on(self, layer: str) -> list[Rect]:
         return [r for r in self.rects if r.layer == layer]
