@@ -284,6 +284,39 @@ def test_pin_tracks_inside_1_to_5(first, last):
     draw(inverter(pins=[Pin("A", 2, first, last)]))
 
 
+def with_rule(name: str, nm: int):
+    """The kit's rule lookup with one rule changed."""
+    kit = tech.rule
+    return lambda rule: nm if rule == name else kit(rule)
+
+
+@pytest.mark.parametrize("li_1, strap", [
+    # li.1 wider than licon.1 (170): the strap is li.1 wide, 690 - 100 to 690 + 100
+    (200, (590, 790)),
+    # li.1 narrower: the strap still covers the licon, 690 - 85 to 690 + 85
+    (150, (605, 775)),
+])
+def test_strap_width_is_the_wider_of_li_1_and_licon_1(monkeypatch, li_1, strap):
+    monkeypatch.setattr(draw_module, "r", with_rule("li.1", li_1))
+    cell = draw(inverter(straps=[Strap("Y", DRAIN_X, "n", "p")], pins=[]))
+    assert [(r.x0, r.x1) for r in cell.on("li1") if r.x0 > 0] == [strap]
+    tap = draw(TapCell("probe_tap"))
+    # The tap's straps sit on x = 230 the same way
+    assert {(r.x0, r.x1) for r in tap.on("li1") if r.x0 > 0} == {(strap[0] - 460, strap[1] - 460)}
+
+
+@pytest.mark.parametrize("poly_2, contact_x", [
+    # 1380 - 210 / 2 - 50 - 85 = 1140, left of pin track 2 (1150): the spacing wins
+    (210, 1140),
+    # 1380 - 170 / 2 - 50 - 85 = 1160, right of 1150: the pin track wins
+    (170, 1150),
+])
+def test_inverter_poly_licon_takes_the_lesser_x(monkeypatch, poly_2, contact_x):
+    monkeypatch.setattr(tech, "rule", with_rule("poly.2", poly_2))
+    gate = inv.description().columns[1]
+    assert gate.contact_x == contact_x
+
+
 def test_pin_defaults_to_tracks_1_to_5():
     pin = Pin("A", 0)
     assert (pin.first, pin.last) == (1, 5)
@@ -297,18 +330,34 @@ def shifted_left_cell(shift: int) -> RowCell:
     return inverter(columns=columns, straps=straps, pins=[Pin("B", 0), Pin("A", 2)])
 
 
+def shifted_right_cell(drain_x: int) -> RowCell:
+    """The inverter with its drain at drain_x, pin Y on site 2 over it, and the poly licon moved
+    out of that pin's reach to x = 240."""
+    return inverter(drain_x=drain_x, contact_x=240, pins=[Pin("Y", 2, direction="output")])
+
+
 @pytest.mark.parametrize("case, inside, past", [
     # Left: pin B at x = 230 widens to cover the licon at x, out to 230 - (x - 230) - 85. With
     # x = 290 that is 85 = li.3 / 2 from the side; with 295, 80.
     ("left", lambda: shifted_left_cell(30), lambda: shifted_left_cell(35)),
-    # Right: pin A at x = 1150 widens over the drain licons at x, out to 1150 + (1150 - x) + 85.
+    # Right: pin Y at x = 1150 widens over the drain licons at x, out to 1150 + (1150 - x) + 85.
     # With x = 1090 that is 1295, 85 from the side; with 1085, 1300, 80 from it.
-    ("right", lambda: inverter(drain_x=1090), lambda: inverter(drain_x=1085)),
+    ("right", lambda: shifted_right_cell(1090), lambda: shifted_right_cell(1085)),
 ])
 def test_pin_stripe_half_li_3_from_the_side(case, inside, past):
     draw(inside())
     with pytest.raises(LayoutError, match=r"half of li\.3"):
         draw(past())
+
+
+def test_pin_stripe_widens_over_the_licons_it_reaches():
+    # Pin Y on x = 1150 over the drain licons at 1090 reaches 1150 - 1090 + 85 = 145 each way
+    stripes = draw(shifted_right_cell(1090)).on("li1.pin")
+    assert [(r.x0, r.x1) for r in stripes] == [(1005, 1295)]
+    # Pin A on x = 1150 over the poly licon at 1140 reaches 10 + 85 = 95 each way; pin Y on
+    # x = 690 over the drain licons at 690 is li.1 wide, 690 - 85 to 690 + 85
+    stripes = draw(inverter()).on("li1.pin")
+    assert sorted((r.x0, r.x1) for r in stripes) == [(605, 775), (1055, 1245)]
 
 
 @pytest.mark.parametrize("site", [-1, 3])
