@@ -1,11 +1,6 @@
-"""Kit rules of ulox.tech: the enclosure picks, and the constants and layers found in the kit's files.
-
-The kit's files are read under $PDK_ROOT/sky130A/libs.tech (PDK_ROOT defaults to /opt/pdk). A missing
-kit file, or a value not found in it, fails the test.
-"""
+"""Kit rules of ulox.tech."""
 from __future__ import annotations
 
-import os
 import re
 from functools import lru_cache
 from pathlib import Path
@@ -15,11 +10,11 @@ from pdkmaster.technology.property_ import Enclosure
 
 from ulox import tech
 
-PDK = "sky130A"
+PDK = tech.PDK_DEFAULT
 
 
 def kit_root(pdk: str = PDK) -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / pdk / "libs.tech"
+    return tech.pdk_root() / pdk / "libs.tech"
 
 
 def kit_file(relative: str, pdk: str = PDK) -> Path:

@@ -18,9 +18,13 @@ def pdk_name() -> str:
     return os.environ.get("PDK", PDK_DEFAULT)
 
 
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", PDK_ROOT_DEFAULT))
+
+
 def pdk_path() -> Path:
     """The kit's folder, $PDK_ROOT/$PDK."""
-    return Path(os.environ.get("PDK_ROOT", PDK_ROOT_DEFAULT)) / pdk_name()
+    return pdk_root() / pdk_name()
 
 
 def um(nm: int) -> str:

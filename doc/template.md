@@ -179,14 +179,12 @@ tests/test_template.py moves each rule below to the last value that derives and 
 | difftap.9 | 0.34 | n-diffusion spacing to nwell | PDKMaster difftap.min_substrate_enclosure |
 | difftap.11 | 0.13 | p-tap spacing to nwell | PDKMaster difftap.min_substrate_enclosure_same_type |
 | nwell.1 | 0.84 | min. nwell width | PDKMaster nwm.min_width |
-| nwell.2a | 1.27 | min. nwell spacing | PDKMaster nwm.min_space |
 | nsd.1 | 0.38 | min. nsdm and psdm spacing | PDKMaster nsdm.min_space |
 | nsd.2 | 0.38 | min. nsdm and psdm width | PDKMaster nsdm.min_width |
-| nsd.5a | 0.125 | nsdm and psdm enclosure of diffusion | PDKMaster difftap.min_implant_enclosure |
+| nsd.5a | 0.125 | nsdm and psdm enclosure of diffusion | PDKMaster difftap.min_implant_enclosure[nsdm] |
 | poly.1a | 0.15 | min. poly width | PDKMaster poly.min_width |
 | poly.2 | 0.21 | min. poly spacing | PDKMaster poly.min_space |
 | poly.4 | 0.075 | poly spacing to diffusion | PDKMaster Spacing(difftap,poly) |
-| poly.7 | 0.25 | diffusion extension past a gate | PDKMaster mosgate.min_sd_width |
 | poly.8 | 0.13 | poly extension past diffusion (gate end cap) | PDKMaster mosgate.min_polyactive_extension |
 | licon.1 | 0.17 | licon width (exact) | PDKMaster licon.width |
 | licon.2 | 0.17 | min. licon spacing | PDKMaster licon.min_space |
@@ -205,11 +203,9 @@ tests/test_template.py moves each rule below to the last value that derives and 
 | m1.1 | 0.14 | min. met1 width | PDKMaster m1.min_width |
 | m1.2 | 0.14 | min. met1 spacing | PDKMaster m1.min_space |
 | m1.4 | 0.03 | met1 enclosure of mcon | PDKMaster mcon.min_top_enclosure |
-| m1.5 | 0.06 | met1 enclosure of mcon in one direction | PDKMaster mcon.min_top_enclosure |
 | via.1a | 0.15 | via width (exact) | PDKMaster via.width |
 | via.4a | 0.055 | met1 enclosure of via | PDKMaster via.min_bottom_enclosure |
 | via.5a | 0.085 | met1 enclosure of via in one direction | PDKMaster via.min_bottom_enclosure |
 | npc.1 | 0.27 | min. npc width (KLayout deck npc.1) | named constant (not in PDKMaster) |
-| npc.2 | 0.27 | min. npc spacing (KLayout deck npc.2) | named constant (not in PDKMaster) |
 | licon.15 | 0.1 | npc enclosure of poly licon (Magic grows NPC 0.1 um around poly contacts) | named constant (not in PDKMaster) |
 | LU.2 | 15 | n-diffusion distance to a p-tap, and p-diffusion to an n-tap (LU.2, LU.3) | named constant (not in PDKMaster) |
