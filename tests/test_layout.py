@@ -2,7 +2,7 @@
 
 Numbers are typed from the specification and the kit, never read from the template: the site
 (0.46 um), the tracks (y = 0.17 + 0.34 k um), the kit's rules in nm as its DRC manual gives them
-(x.1b 5, difftap.3 270, poly.1a 150, poly.2 210, poly.4 75, licon.1 170, licon.5a 40, licon.7 120,
+(x.1b 5, difftap.3 270, poly.1a 150, poly.2 210, licon.1 170, licon.5a 40, licon.7 120,
 licon.8 50, licon.8a 80, licon.11 55, licon.14 190, li.1 170, li.3 170, li.5 80, ct.1 170, m1.1 140),
 and the GDS numbers of the kit's KLayout layer properties.
 """
@@ -21,7 +21,7 @@ from ulox.layout.describe import Contact, Gate, Pin, RowCell, Strap, TapCell
 from ulox.layout.draw import draw
 from ulox.layout.gds import write
 from ulox.layout.geom import CellLayout, LayoutError
-from ulox.template import TEMPLATE, Derived, Template, derive
+from ulox.template import derive
 
 SITE_NM = 460
 ROW_NM = 2380
@@ -230,30 +230,6 @@ def test_poly_pad_half_poly_2_from_the_side(case, inside, past):
     draw(inverter(contact_x=inside))
     with pytest.raises(LayoutError, match=r"half of poly\.2"):
         draw(inverter(contact_x=past))
-
-
-def moved_poly_licon_row(shift: int) -> Template:
-    """The template with its poly licon row moved up by `shift` nm and nothing else changed."""
-    values = dict(TEMPLATE.values)
-    for name in ("poly_licon_bottom", "poly_licon_top"):
-        values[name] = Derived(name, TEMPLATE.values[name].nm + shift, "moved by the test", ())
-    return Template(values)
-
-
-@pytest.mark.parametrize("case, inside, past", [
-    # The pad reaches licon.8a = 80 below the licon row, which starts 190 (licon.14) above the
-    # n-diffusion: 110 to spare over poly.4 = 75. Down 35 leaves 75; down 40 leaves 70.
-    ("n-diffusion", -35, -40),
-    # Above, the row ends 190 + 170 = 360 over the n-diffusion, which lies 595 (the n/p gap)
-    # under the p-diffusion: 595 - 360 - 80 = 155 to spare. Up 80 leaves 75; up 85 leaves 70.
-    ("p-diffusion", 80, 85),
-])
-def test_poly_pad_poly_4_from_diffusion(monkeypatch, case, inside, past):
-    monkeypatch.setattr(draw_module, "T", moved_poly_licon_row(inside))
-    draw(inverter())
-    monkeypatch.setattr(draw_module, "T", moved_poly_licon_row(past))
-    with pytest.raises(LayoutError, match=r"poly\.4"):
-        draw(inverter())
 
 
 def test_no_licon_fits_a_narrow_nfet(monkeypatch):

@@ -35,8 +35,8 @@ LIMITS = load_limits()
 
 
 # Real rules
-# Every number below is worked by hand from the kit's values (the header of
-# tests/cases/template_limits.toml lists them).
+# Each expected number follows from the kit's values (listed in the header of
+# tests/cases/template_limits.toml) by the sum in its comment.
 
 def test_real_rules_give_the_row():
     t = TEMPLATE
@@ -51,6 +51,7 @@ def test_real_rules_give_the_row():
     assert (t.poly_licon_bottom, t.poly_licon_top) == (845, 1015)
     assert (t.pdiff_bottom, t.pdiff_top) == (1250, 2145)
     assert (t.npc_bottom, t.npc_top) == (745, 1115)
+    assert (t.poly_pad_bottom, t.poly_pad_top) == (765, 1095)     # 845 - 80, 1015 + 80
 
 
 def test_real_rules_give_the_wells_and_implants():
@@ -64,7 +65,6 @@ def test_real_rules_give_the_wells_and_implants():
 
 def test_real_rules_give_the_tap():
     t = TEMPLATE
-    assert t.tap_rail_strip == 190
     assert t.tap_implant_edge == 1505                       # 1125 + 380
     assert (t.ptap_bottom, t.ptap_top) == (315, 900)        # 190 + 125, 1030 - 130
     assert (t.ntap_bottom, t.ntap_top) == (1630, 2065)      # 1505 + 125, 2380 - 190 - 125
@@ -107,9 +107,10 @@ def test_every_template_error_has_a_limit_case():
         "not positive", "off the grid", "track pitch", "under m1.1", "breaks ct.2", "difftap.3",
         "difftap.2_sc", "the budget", "p-diffusion", "within nsd.1", "narrower than nsd.2",
         "no nwell edge", "nwell.1", "does not enclose the p-tap", "n-tap", "npc.1", "LU.2",
+        "poly.4",
     }
     source = (ROOT / "ulox" / "template.py").read_text()
-    assert source.count("raise TemplateError") == 19     # 17 limits, wn/wp off the grid, track
+    assert source.count("raise TemplateError") == 20     # 18 limits, wn/wp off the grid, track
     errors = " ".join(case["error"] for case in LIMITS)
     assert {piece for piece in pieces if piece not in errors} == set()
 
@@ -131,7 +132,7 @@ def test_wn_and_wp_off_grid():
         derive(rule=with_rules({"licon.9": 112}))
 
 
-def test_the_reviewed_licon_14_case_fails():
+def test_licon_14_at_0_665_um_fails():
     """licon.14 = 0.665 um once derived with the poly licon 0.235 um from the p-diffusion."""
     with pytest.raises(TemplateError):
         derive(rule=with_rules({"licon.14": 665}))

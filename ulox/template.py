@@ -162,6 +162,17 @@ def derive(rule=tech.rule, wn_nm: int | None = None) -> Template:
         raise TemplateError(f"the poly licon lies {pdiff_bottom - licon_top} nm from the "
                             f"p-diffusion, under licon.14 = {r('licon.14')} nm")
 
+    # Poly pad around the poly licon
+    # The p-diffusion lies at least licon.14 above the licon, as far as the n-diffusion lies below
+    # it, so the n side binds poly.4.
+    pad_bottom = t.add("poly_pad_bottom", licon_bottom - r("licon.8a"),
+                       "poly licon bottom - poly enclosure of licon in one direction", "licon.8a")
+    t.add("poly_pad_top", licon_top + r("licon.8a"),
+          "poly licon top + poly enclosure of licon in one direction", "licon.8a")
+    if pad_bottom - ndiff_top < r("poly.4"):
+        raise TemplateError(f"the poly pad lies {pad_bottom - ndiff_top} nm from the n-diffusion, "
+                            f"under poly.4 = {r('poly.4')} nm")
+
     # Row implants, cut square at the sides
     # nsdm and psdm reach half of nsd.2 past the rails, as the kit's cells' implants do. Across a
     # rail both rows carry the same implant there, so a tap's rail strip is whole on its own.
@@ -175,19 +186,17 @@ def derive(rule=tech.rule, wn_nm: int | None = None) -> Template:
     # The tap keeps a strip of the row's own implant along each rail (nsdm along VGND, psdm along
     # VPWR), so that taps and row cells meet across a rail on one implant whatever their order.
     # Inside, its psdm meets a row cell's psdm along nsd.2, never at a step shorter than that.
-    strip = t.add("tap_rail_strip", overhang, "the implant overhang, again inside the tap",
-                  "nsd.2")
     edge = t.add("tap_implant_edge", psdm_bottom + r("nsd.2"),
                  "row psdm bottom + nsd.2: the tap's psdm meets a row cell's psdm along nsd.2",
                  "nsd.5a", "nsd.2")
     if edge - nsdm_top < r("nsd.1"):
         raise TemplateError(f"the tap's nsdm, from {edge} nm, comes within nsd.1 of the row's "
                             f"nsdm top ({nsdm_top} nm)")
-    if height - strip - edge < r("nsd.2"):
-        raise TemplateError(f"the tap's nsdm ({edge}..{height - strip} nm) is narrower than nsd.2")
+    if height - overhang - edge < r("nsd.2"):
+        raise TemplateError(f"the tap's nsdm ({edge}..{height - overhang} nm) is narrower than nsd.2")
     tap_min = t.add("tap_height_min", r("licon.1") + 2 * r("licon.7"),
                     "licon width + tap enclosure of licon at both ends", "licon.1", "licon.7")
-    ptap_bottom = t.add("ptap_bottom", strip + r("nsd.5a"), "rail strip + implant enclosure",
+    ptap_bottom = t.add("ptap_bottom", overhang + r("nsd.5a"), "rail overhang + implant enclosure",
                         "nsd.2", "nsd.5a")
 
     # nwell edge, midway between its limits, on the grid
@@ -229,8 +238,8 @@ def derive(rule=tech.rule, wn_nm: int | None = None) -> Template:
     ntap_bottom = t.add("ntap_bottom", max(ntap_for_implant, ntap_for_well),
                         f"the larger of: tap implant edge + nsd.5a ({ntap_for_implant} nm); "
                         f"nwell edge + difftap.8 ({ntap_for_well} nm)", "nsd.5a", "difftap.8")
-    ntap_top = t.add("ntap_top", height - strip - r("nsd.5a"),
-                     "row height - rail strip - implant enclosure", "nsd.2", "nsd.5a")
+    ntap_top = t.add("ntap_top", height - overhang - r("nsd.5a"),
+                     "row height - rail overhang - implant enclosure", "nsd.2", "nsd.5a")
     if ntap_top - ntap_bottom < tap_min:
         raise TemplateError(f"the n-tap ({ntap_bottom}..{ntap_top} nm) is shorter than "
                             f"{tap_min} nm (licon.1 + 2 x licon.7): no licon fits")

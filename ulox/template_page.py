@@ -198,14 +198,14 @@ def page() -> str:
         "",
         "| layer | from y (um) | to y (um) | reason |",
         "|---|---|---|---|",
-        f"| nsdm | -{um(T.implant_overhang)} | {um(T.tap_rail_strip)} | the row's implant along "
+        f"| nsdm | -{um(T.implant_overhang)} | {um(T.implant_overhang)} | the row's implant along "
         f"VGND, nsd.2 = {um(r['nsd.2'])} um in all |",
-        f"| psdm | {um(T.tap_rail_strip)} | {um(T.tap_implant_edge)} | meets a row cell's psdm "
+        f"| psdm | {um(T.implant_overhang)} | {um(T.tap_implant_edge)} | meets a row cell's psdm "
         f"along nsd.2 (row psdm bottom + nsd.2) |",
-        f"| nsdm | {um(T.tap_implant_edge)} | {um(T.row_height - T.tap_rail_strip)} | "
+        f"| nsdm | {um(T.tap_implant_edge)} | {um(T.row_height - T.implant_overhang)} | "
         f"{um(T.tap_implant_edge - T.nsdm_top)} um above a row cell's nsdm (nsd.1 = "
         f"{um(r['nsd.1'])} um) |",
-        f"| psdm | {um(T.row_height - T.tap_rail_strip)} | "
+        f"| psdm | {um(T.row_height - T.implant_overhang)} | "
         f"{um(T.row_height + T.implant_overhang)} | the row's implant along VPWR |",
         f"| {layer('tap')} p-tap | {um(T.ptap_bottom)} | {um(T.ptap_top)} | nsd.5a inside its "
         f"psdm, difftap.11 below the nwell |",

@@ -333,3 +333,17 @@ inside = 1230
 past = 1225
 error = "LU.2"
 sum = "tapcell distance = floor((LU.2 - 230) / 1000) um: 1 um at 1230, 0 at 1225"
+
+[[limit]]
+rule = "poly.4"
+inside = 110
+past = 115
+error = "poly.4"
+sum = "poly pad to n-diffusion = licon.14 - licon.8a = 190 - 80 = 110"
+
+[[limit]]
+rule = "licon.8a"
+inside = 115
+past = 120
+error = "poly.4"
+sum = "190 - 115 = 75 = poly.4; 190 - 120 = 70"

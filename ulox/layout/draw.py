@@ -41,11 +41,11 @@ def frame(cell: CellLayout, *, tap: bool = False) -> None:
     cell.rect("nwell", -ov, T.nwell_bottom, w + ov, h + ov)
     over = T.implant_overhang
     if tap:
-        strip, edge = T.tap_rail_strip, T.tap_implant_edge
-        cell.rect("nsdm", 0, -over, w, strip)
-        cell.rect("psdm", 0, strip, w, edge)
-        cell.rect("nsdm", 0, edge, w, h - strip)
-        cell.rect("psdm", 0, h - strip, w, h + over)
+        edge = T.tap_implant_edge
+        cell.rect("nsdm", 0, -over, w, over)
+        cell.rect("psdm", 0, over, w, edge)
+        cell.rect("nsdm", 0, edge, w, h - over)
+        cell.rect("psdm", 0, h - over, w, h + over)
     else:
         cell.rect("nsdm", 0, -over, w, T.nsdm_top)
         cell.rect("psdm", 0, T.psdm_bottom, w, h + over)
@@ -124,9 +124,7 @@ def draw_row_cell(desc: RowCell) -> CellLayout:
 
     # Gates, their poly strips and poly licons.
     pb, pt = T.poly_licon_bottom, T.poly_licon_top
-    py0, py1 = pb - r("licon.8a"), pt + r("licon.8a")
-    if T.pdiff_bottom - py1 < r("poly.4") or py0 - T.ndiff_top < r("poly.4"):
-        raise LayoutError(f"{desc.name}: poly pad comes within poly.4 of diffusion")
+    py0, py1 = T.poly_pad_bottom, T.poly_pad_top
     for g in gates:
         gl = g.length
         if gl % (2 * T.grid):

@@ -111,6 +111,8 @@ tests/test_template.py moves each rule below to the last value that derives and 
 | licon.15 | 50 | 45 | - | npc.1 | 170 + 2 x 50 = 270, 170 + 2 x 45 = 260 |
 | npc.1 | 370 | 375 | - | npc.1 | npc strip = 170 + 2 x 100 = 370 |
 | LU.2 | 1230 | 1225 | - | LU.2 | tapcell distance = floor((LU.2 - 230) / 1000) um: 1 um at 1230, 0 at 1225 |
+| poly.4 | 110 | 115 | - | poly.4 | poly pad to n-diffusion = licon.14 - licon.8a = 190 - 80 = 110 |
+| licon.8a | 115 | 120 | - | poly.4 | 190 - 115 = 75 = poly.4; 190 - 120 = 70 |
 
 ## Derived values
 
@@ -145,13 +147,14 @@ tests/test_template.py moves each rule below to the last value that derives and 
 | poly_licon_top | 1.015 | + licon width | licon.1 |
 | pdiff_bottom | 1.25 | ndiff top + n/p gap | - |
 | pdiff_top | 2.145 | pdiff bottom + Wp | - |
+| poly_pad_bottom | 0.765 | poly licon bottom - poly enclosure of licon in one direction | licon.8a |
+| poly_pad_top | 1.095 | poly licon top + poly enclosure of licon in one direction | licon.8a |
 | implant_overhang | 0.19 | half of nsd.2: nsdm below VGND, psdm above VPWR | nsd.2 |
 | nsdm_top | 0.78 | ndiff top + implant enclosure | nsd.5a |
 | psdm_bottom | 1.125 | pdiff bottom - implant enclosure | nsd.5a |
-| tap_rail_strip | 0.19 | the implant overhang, again inside the tap | nsd.2 |
 | tap_implant_edge | 1.505 | row psdm bottom + nsd.2: the tap's psdm meets a row cell's psdm along nsd.2 | nsd.5a, nsd.2 |
 | tap_height_min | 0.41 | licon width + tap enclosure of licon at both ends | licon.1, licon.7 |
-| ptap_bottom | 0.315 | rail strip + implant enclosure | nsd.2, nsd.5a |
+| ptap_bottom | 0.315 | rail overhang + implant enclosure | nsd.2, nsd.5a |
 | nwell_bottom_min | 0.995 | the larger of: ndiff top + difftap.9 (995 nm); p-tap bottom + least tap height + difftap.11 (855 nm) | difftap.9, difftap.11 |
 | nwell_bottom_max | 1.07 | pdiff bottom - difftap.8 | difftap.8 |
 | nwell_bottom | 1.03 | midway between nwell_bottom_min (995 nm) and nwell_bottom_max (1070 nm), on the grid | difftap.9, difftap.11, difftap.8 |
@@ -160,7 +163,7 @@ tests/test_template.py moves each rule below to the last value that derives and 
 | diff_side_clearance | 0.135 | half the diffusion spacing | difftap.3 |
 | ptap_top | 0.9 | nwell edge - p-tap spacing to nwell | difftap.11 |
 | ntap_bottom | 1.63 | the larger of: tap implant edge + nsd.5a (1630 nm); nwell edge + difftap.8 (1210 nm) | nsd.5a, difftap.8 |
-| ntap_top | 2.065 | row height - rail strip - implant enclosure | nsd.2, nsd.5a |
+| ntap_top | 2.065 | row height - rail overhang - implant enclosure | nsd.2, nsd.5a |
 | npc_bottom | 0.745 | poly licon bottom - npc enclosure | licon.15 |
 | npc_top | 1.115 | poly licon top + npc enclosure | licon.15 |
 | tapcell_distance | 14 | LU.2 latch-up distance - half a one-site tap, rounded down to whole um | LU.2 |
