@@ -1,0 +1,1 @@
+# Characteriser of the Ulox cells
