@@ -121,10 +121,13 @@ class Cell:
     inputs: list[InputPin] = field(default_factory=list)
     outputs: list[OutputPin] = field(default_factory=list)
     leakage: list[Leakage] = field(default_factory=list)
+    static_leakage: float | None = None     # nW, for a cell with no input and so no state
 
     @property
     def cell_leakage_power(self) -> float:
-        """Mean of the leakage over every input state (0 for a cell with no state)."""
+        """Mean of the leakage over every input state, or the static leakage of a cell with none."""
+        if self.static_leakage is not None:
+            return self.static_leakage
         if not self.leakage:
             return 0.0
         return sum(item.value for item in self.leakage) / len(self.leakage)
