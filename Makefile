@@ -1,5 +1,6 @@
 # Ulox: build, unit tests and sign-off of the SKY130 cell library. Plain GNU Make.
-# `make` builds the library (venv, GDS, LEF, extraction); `make test` runs the tests and the sign-off.
+# `make` builds the library (venv, GDS, LEF, extraction, Liberty, Verilog); `make test` runs the tests
+# and the sign-off.
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
@@ -24,15 +25,15 @@ why.sta := OpenSTA, used by signoff to read Liberty
 why.signoff := the machine's sign-off command
 
 # The steps of `make test` before the sign-off, in this order.
-TEST_STEPS := check-tools venv unit gds tap-corner lef extract
+TEST_STEPS := check-tools venv unit gds tap-corner lef extract lib verilog
 
 MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef docs views extract unit signoff test check-tools flexcell-probe tap-corner clean
+.PHONY: all venv gds lef docs views extract lib verilog unit signoff test check-tools flexcell-probe tap-corner clean
 
-all: venv gds lef extract
+all: venv gds lef extract lib verilog
 
 venv: $(STAMP)
 
@@ -56,6 +57,15 @@ views: $(STAMP)
 
 extract:
 	signoff extract $(SIGNOFF_CONFIG)
+
+# Characterises every cell at the locked corners into build/lib, with one ngspice worker a core;
+# prints the CPU seconds of each cell and corner.
+lib: $(STAMP)
+	$(PY) -m ulox.char library
+
+# Each cell's Verilog with its specify block from the tt Liberty, into build/verilog.
+verilog: $(STAMP)
+	$(PY) -m ulox.build verilog
 
 # Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes doc/flexcell-probe.md
 # (about 2 minutes; not part of `make test`).

@@ -122,18 +122,45 @@ def lef(gds_dir: Path = BUILD / "gds", out: Path = BUILD / "lef") -> list[Path]:
     return paths
 
 
-def views(built: Path = BUILD / "lef") -> None:
+def typical_liberty(folder: Path) -> Path:
+    """The Liberty file of the locked typical corner, from which the specify delays come."""
+    from ulox.char.library import limits_corners
+    typical = [corner for corner in limits_corners(ROOT / "signoff" / "ulox.limits.toml") if corner.process == "tt"]
+    if len(typical) != 1:
+        raise ValueError(f"expected one tt corner in the limits, found {len(typical)}")
+    return folder / f"ulox__{typical[0].name}.lib"
+
+
+def verilog(out: Path = BUILD / "verilog") -> list[Path]:
+    from ulox.char.specify import render_verilog, specify_block
+    liberty = typical_liberty(BUILD / "lib")
+    if not liberty.is_file():
+        raise FileNotFoundError(f"{shown(liberty)}: no Liberty yet; run `make lib` first")
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name in cells():
+        source = ROOT / "cells" / name / f"{name}.v"
+        path = out / f"{name}.v"
+        path.write_text(render_verilog(source.read_text(), specify_block(liberty, name)))
+        paths.append(path)
+        print(f"verilog: {shown(path)}")
+    return paths
+
+
+def _copy(src: Path, dst: Path) -> None:
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(src, dst)
+    print(f"views: {dst.relative_to(ROOT)}")
+
+
+def views() -> None:
     from ulox.template import SITE_NAME
     for name in cells():
-        src = built / f"{name}.lef"
-        dst = ROOT / "cells" / name / f"{name}.lef"
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(src, dst)
-        print(f"views: {dst.relative_to(ROOT)}")
-    dst = ROOT / "lef" / f"{SITE_NAME}.lef"
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(built / "site" / f"{SITE_NAME}.lef", dst)
-    print(f"views: {dst.relative_to(ROOT)}")
+        _copy(BUILD / "lef" / f"{name}.lef", ROOT / "cells" / name / f"{name}.lef")
+        _copy(BUILD / "verilog" / f"{name}.v", ROOT / "cells" / name / f"{name}.v")
+    _copy(BUILD / "lef" / "site" / f"{SITE_NAME}.lef", ROOT / "lef" / f"{SITE_NAME}.lef")
+    for liberty in sorted((BUILD / "lib").glob("ulox__*.lib")):
+        _copy(liberty, ROOT / "lib" / liberty.name)
 
 
 def docs() -> None:
@@ -144,9 +171,9 @@ def docs() -> None:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ulox.build")
-    ap.add_argument("step", choices=["gds", "lef", "views", "docs"])
+    ap.add_argument("step", choices=["gds", "lef", "verilog", "views", "docs"])
     args = ap.parse_args(argv)
-    {"gds": gds, "lef": lef, "views": views, "docs": docs}[args.step]()
+    {"gds": gds, "lef": lef, "verilog": verilog, "views": views, "docs": docs}[args.step]()
     return 0
 
 

@@ -84,7 +84,7 @@ def edge_figures(deck: decks.Deck, job: decks.Job, folder: Path, output: str, ou
         in_rising = half == 0
         out_rising = output_rises_first if in_rising else not output_rises_first
         start = (decks.EDGE_START_NS + half * job.half_ns) * NS
-        end = (decks.EDGE_START_NS + (half + 1) * job.half_ns) * NS
+        end = min((decks.EDGE_START_NS + (half + 1) * job.half_ns) * NS, time[-1])
         what = f"{path}: {output} after the {'rising' if in_rising else 'falling'} edge of {job.pin}"
         measure.require_settled(time, data[out_vector], vdd if out_rising else 0.0,
                                 decks.SETTLED_SHARE * vdd, end, what)
@@ -117,15 +117,18 @@ def slowest(values: list[float]) -> float:
 
 
 def _table(deck: decks.Deck, values: dict[tuple[int, int], float]) -> model.Table:
+    """A table over the grid points the deck ran; they must fill a rectangle of the grid."""
+    rows_run = sorted({i for i, _ in values})
+    columns_run = sorted({j for _, j in values})
     rows = []
-    for i in range(len(deck.slews)):
+    for i in rows_run:
         row = []
-        for j in range(len(deck.loads)):
+        for j in columns_run:
             if (i, j) not in values:
                 raise MeasureError(f"{deck.name}: no value at slew {deck.slews[i]} ns, load {deck.loads[j]} pF")
             row.append(values[(i, j)])
         rows.append(row)
-    return model.Table(tuple(deck.slews), tuple(deck.loads), rows)
+    return model.Table(tuple(deck.slews[i] for i in rows_run), tuple(deck.loads[j] for j in columns_run), rows)
 
 
 def characterise(deck: decks.Deck, folder: Path, pg_pins: list[model.PgPin]) -> model.Cell:
@@ -140,7 +143,7 @@ def characterise(deck: decks.Deck, folder: Path, pg_pins: list[model.PgPin]) -> 
     outputs = []
     capacitances: dict[str, list[tuple[float, float]]] = {pin: [] for pin in cell.inputs}
     points = sorted({(job.slew_index, job.load_index) for job in edges.values()})
-    reference = (model.SPECIFY_SLEW_INDEX, model.SPECIFY_LOAD_INDEX)
+    reference = (model.SPECIFY_SLEW_ENTRY, model.SPECIFY_LOAD_ENTRY)
     capacitance_point = reference if reference in points else points[0] if points else None
     for output, expr in cell.functions.items():
         pin_out = model.OutputPin(output, logic.liberty_text(expr), max(deck.loads))

@@ -1,0 +1,2 @@
+kind = "cells"
+kit = "sky130"
