@@ -13,15 +13,17 @@ SIGNOFF_CONFIG := signoff/ulox.toml
 PENDING := signoff/pending
 
 # What check-tools requires on PATH, and what each tool is for.
-TOOLS := python3.11 magic netgen klayout ngspice yosys openroad sta signoff
+TOOLS := python3.11 magic netgen klayout ngspice stdbuf yosys openroad sta iverilog signoff
 why.python3.11 := Python 3.11, for .venv and the ulox package
 why.magic := Magic 8.3, used for LEF and by signoff
 why.netgen := Netgen 1.5, used by signoff for LVS
 why.klayout := KLayout 0.30, used by signoff for DRC
-why.ngspice := ngspice 45, used by signoff to simulate cells
-why.yosys := Yosys, used by signoff to read Liberty
+why.ngspice := ngspice 45, used by the characteriser and by signoff to simulate cells
+why.stdbuf := coreutils stdbuf, which line-buffers ngspice's output for the characteriser
+why.yosys := Yosys, used by signoff and the tests to read Liberty
 why.openroad := OpenROAD, used by signoff for the routed block
-why.sta := OpenSTA, used by signoff to read Liberty
+why.sta := OpenSTA, used by signoff and the tests to read Liberty
+why.iverilog := Icarus Verilog, used by the tests to compile the specify blocks
 why.signoff := the machine's sign-off command
 
 # The steps of `make test` before the sign-off, in this order.

@@ -9,12 +9,12 @@ sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__xnor2_1, and to give datapaths dens
 Each command does all its own set-up on a fresh machine (it makes `.venv` with python3.11 and
 installs the pinned packages of `pyproject.toml` into it):
 
-    make          # the main job: builds the library (venv, GDS, LEF, extraction)
+    make          # the main job: builds the library (venv, GDS, LEF, extraction, Liberty, Verilog)
     make test     # the tests and the sign-off
 
 `make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `tap-corner`, `lef`,
-`extract`, then `signoff run signoff/ulox.toml`, and prints the rows of `signoff/pending` after
-signoff's verdict.
+`extract`, `lib`, `verilog`, then `signoff run signoff/ulox.toml`, and prints the rows of
+`signoff/pending` after signoff's verdict.
 It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` removes `build/`.
 
 ## Tools
@@ -26,7 +26,8 @@ It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` remo
 - Netgen (signoff's LVS)
 - KLayout (signoff's DRC)
 - ngspice (signoff's simulations)
-- Yosys and OpenSTA (`sta`) (signoff reads the Liberty files with them)
+- Yosys and OpenSTA (`sta`) (signoff reads the Liberty files with them, and so do the tests)
+- Icarus Verilog (`iverilog`), which the specify tests compile with
 - OpenROAD (signoff's routed block)
 - the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`; `$PDK` is `sky130A`)
 - `signoff`, the machine's sign-off command
@@ -47,8 +48,49 @@ Each cell is described in `ulox/cells/` and drawn by `ulox/layout/`, which write
 `build/gds/CELL.gds` with gdstk. `make lef` makes the LEF from that GDS with Magic and stops when
 Magic's log reports an error in reading the GDS. `make views` copies the built LEF into the
 committed `cells/CELL/CELL.lef` and `lef/ulox_7t.lef`, which signoff's rebuilt check holds equal to
-the built ones. Each cell's schematic (`cells/CELL/CELL.cdl`) and Verilog (`cells/CELL/CELL.v`) are
-source files, written apart from the layout.
+the built ones. Each cell's schematic (`cells/CELL/CELL.cdl`) is a source file, written apart from
+the layout, and so is the function in its Verilog (`cells/CELL/CELL.v`).
+
+## Characterisation
+
+`make lib` characterises every cell of `signoff/ulox.toml` at each corner of
+`signoff/ulox.limits.toml` and writes `build/lib/ulox__CORNER.lib`. It simulates the netlist that
+`signoff extract` writes (`build/extracted/CELL.spice`) with the kit's models
+(`libs.tech/combined/sky130.lib.spice`, section tt or ss). Each cell and corner is one ngspice deck,
+run in its own folder under `build/char/`, and the decks share a pool of one worker a core. `make lib`
+prints the CPU seconds of each deck.
+
+| figure | how it is measured |
+|---|---|
+| delay | input 50 % to output 50 % |
+| transition | output 20 % to 80 % |
+| input edge | a straight ramp whose 20 to 80 % time is the table's index |
+| grid | 7 input slews, 0.01 to 1.5 ns; 7 loads, 0.5 to 80 fF at drive 1 and twice those at drive 2 |
+| print step | 5 ps, which also bounds ngspice's internal step |
+| pin capacitance | charge that the input's source moves over its swing, at the specify entry below |
+| internal energy | energy from the supplies, less leakage, less the load's C V^2 when the output rises |
+| leakage | operating point in every input state at gmin 1e-15; cell_leakage_power is their mean |
+| max_capacitance | the largest load of the grid |
+
+An input that the output follows with both senses (an XOR2 input) has a timing group for each side
+state, with its `when` and `sdf_cond`. Where one group covers several side states of the same
+sense, each table entry is the slowest of them. A failed measurement or an ngspice error stops the
+run and names the deck and the line of the job it came in.
+
+The characteriser also runs by itself on any extracted netlist, a kit cell's too:
+
+    .venv/bin/python -m ulox.char cell build/extracted/sky130_fd_sc_hd__xor2_1.spice \
+        --cell sky130_fd_sc_hd__xor2_1 --function "X=A^B" --corner ss,1.6,100 --out xor2_ss.lib
+
+`make verilog` writes each cell's Verilog to `build/verilog/CELL.v` with a specify block taken from
+the tt Liberty. Each delay is the cell_rise or cell_fall value at input slew 0.05313 ns and load
+0.0064 pF (the third slew and fourth load of the grid), and the file says so. `make views` copies
+the built LEF, Verilog and Liberty into `cells/`, `lef/` and `lib/`, where signoff's rebuilt check
+holds them equal to the built ones (Liberty figures within 1 %).
+
+The tests read the Liberty files back with liberty-parser 0.0.29 from PyPI (`liberty.parser`).
+
+## Cells
 
 The cells so far are ulox_inv_1 (Y = !A) and ulox_tap, the well tap. You can find their sizes in
 their LEF views and their transistor widths on the template page.
