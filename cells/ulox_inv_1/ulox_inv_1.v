@@ -1,4 +1,4 @@
-// ulox_inv_1: Y = !A. Functional model; the specify block comes with the Liberty views.
+// ulox_inv_1: Y = !A. Functional model.
 `timescale 1ns / 1ps
 `celldefine
 module ulox_inv_1 (

@@ -16,6 +16,11 @@ SLEW_UPPER_PCT = 80.0
 SLEWS_NS = (0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5)
 LOADS_PF_DRIVE_1 = (0.0005, 0.00117, 0.002736, 0.0064, 0.01497, 0.03502, 0.08)
 
+# Table entry of the delays in the Verilog specify blocks, stored 0-based. Counted from 1 it is
+# index_1 entry 3 (input slew 0.05313 ns) and index_2 entry 4 (load 0.0064 pF at drive 1).
+SPECIFY_SLEW_ENTRY = 2
+SPECIFY_LOAD_ENTRY = 3
+
 # Print step of the characterisation transients; it also bounds the internal step
 STEP_NS = 0.005
 
