@@ -83,7 +83,10 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
        study would rank the simulator
      - Leakage at gmin 1e-15, with a test that 1e-15 and 1e-16 agree within 10% in one state.
        signoff's [spice] options carry the same gmin.
-     - Not built yet: the characteriser (plan step 2), ``brief:study:leakage_gmin``.
+     - Built in issue 7. ``tests/test_char_sim.py::test_leakage_at_gmin_1e15_within_10_percent_of_1e16``
+       runs the inverter with A = 0 at 1e-15 and 1e-16 (3.5% apart) and at 1e-12 (40 times
+       higher). The decks set ``.option gmin=1e-15``; signoff's arcs check compares leakage at
+       1e-15, and its run of ``make test`` passes for ulox_inv_1 at both corners.
    * - D7
      - The kit's xor2_1 at ss 100 C, 0.9 V and 10 fF needs about 9 ns to settle. A 5 ns
        half-cycle cuts the energy short, and a failed measure voids the ss session.
@@ -97,8 +100,8 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
        2 cores.
      - medium: a slower CI run, with no wrong figure
      - Every run folder gets a .spiceinit with ``set num_threads=1``.
-     - Not built yet: the characteriser (plan step 2). The project runs no ngspice of its own
-       yet.
+     - Built in issue 7. ``ulox/char/run.py`` writes the .spiceinit into every run folder, and
+       ``make lib`` runs one ngspice a worker in a pool of ``nproc`` workers.
    * - D9
      - 2,940 transients, with 6.9 s of model loading a process. A 49-point loop takes 67 s at a
        1 ps step (62 CPU-min in all), and a 10 ps step moves delays by up to 1.4 ps, 70% of the
@@ -106,15 +109,18 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
      - high: CI would overrun 60 minutes
      - One deck a cell and corner, looping over the grid at a 5 ps step (about 17 CPU-min), and
        a test that compares one point with a 1 ps run.
-     - Not built yet: the characteriser (plan step 2).
+     - Built in issue 7. ``tests/test_char_sim.py::test_5ps_step_within_half_a_ps_of_1ps``
+       compares one inverter grid point at 5 ps and 1 ps; the delays differ by 0.02 ps. The
+       library's four decks take about 10 to 15 CPU s each, most of it loading the models.
    * - D10
      - A 5 x 5 Liberty built in CI against a committed 7 x 7 one fails "committed views equal to
        rebuilt ones", and committing the 5 x 5 ships the shrunk grid.
      - high: fails signoff's rebuilt check
      - Grids are fixed parts of the product. Time comes from step and deck size, or from moving
        the family blocks to ``make blocks``.
-     - Not built yet for Liberty (plan step 2). signoff's rebuilt check already holds the
-       committed LEF equal to the built one.
+     - Built in issue 7. The grids are constants of ``ulox/char/model.py`` with no option to
+       narrow them in ``make lib``; ``tests/test_char_deck.py`` holds their size and ends, and
+       signoff's rebuilt check holds the committed Liberty equal to the one CI builds.
    * - D11
      - Poly extends 0.13 um past diffusion (poly.8) and the poly ends of flipped rows face each
        other (poly.2, 0.21 um), so diffusion sits 0.235 um from each edge. The draft's
