@@ -5,19 +5,18 @@ import argparse
 import os
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from ulox.char import deck as decks
 from ulox.char import logic, model
 from ulox.char.liberty import save_liberty
-from ulox.char.library import (CONFIG, GENERATOR, _characterise, lef_area, limits_corners, parse_corner,
-                               run_all)
+from ulox.char.library import (GENERATOR, _characterise, lef_area, library_cells, limits_corners,
+                               parse_corner, run_all)
 
 def library_main(args) -> int:
     """The library's characterisation: every cell of signoff/ulox.toml at every locked corner."""
     corners = limits_corners()
-    cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
+    cells = library_cells()
     specs = []
     for cell in cells:
         functions = logic.verilog_functions(Path("cells") / cell / f"{cell}.v")

@@ -48,6 +48,14 @@ def limits_corners(path: Path = LIMITS) -> list[model.Corner]:
     return corners
 
 
+def library_cells(path: Path = CONFIG) -> list[str]:
+    """The cells of the library's sign-off configuration, in its order."""
+    cells = tomllib.loads(Path(path).read_text()).get("library", {}).get("cells", [])
+    if not cells:
+        raise ValueError(f"{path}: no [library] cells")
+    return list(cells)
+
+
 def lef_area(path: Path) -> float:
     """Area in um2 from the SIZE line of a cell's LEF."""
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(path).read_text(), re.M)

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import math
+from functools import lru_cache
 import re
 import sys
 from pathlib import Path
@@ -72,9 +73,22 @@ def path_line(timing: Group, output: str) -> tuple[str, tuple[float, float]]:
     return line, entries
 
 
+@lru_cache(maxsize=4)
+def _read_once(path: str, stamp: float):
+    return read_liberty(path)
+
+
+def _library(liberty_path: Path | str):
+    """The parsed Liberty file; a file read before and unchanged since is not parsed again."""
+    path = Path(liberty_path)
+    if not path.is_file():
+        return read_liberty(path)
+    return _read_once(str(path.resolve()), path.stat().st_mtime_ns)
+
+
 def specify_block(liberty_path: Path | str, cell: str) -> str:
     """Specify block of the cell, or an empty string for a cell without timing."""
-    group = select_cell(read_liberty(liberty_path), cell)
+    group = select_cell(_library(liberty_path), cell)
     lines = []
     entries = set()
     for pin in group.get_groups("pin"):
