@@ -1,4 +1,5 @@
 # Characteriser runs in ngspice: step size, gmin, and the kit's XOR2
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from ulox.char import deck as decks
 from ulox.char import logic, model
 from ulox.char.characterise import characterise, edge_figures, leakage_nw, slowest
 from ulox.char.library import pg_pins
+from ulox.char.measure import MeasureError
 from ulox.char.run import run_deck
 
 CASES = Path("tests/cases/char")
@@ -104,3 +106,25 @@ def test_kit_xor2_every_arc_and_side_state(runs):
     print(f"A to X rising: {first * 1e3:.2f} ps with B=0, {second * 1e3:.2f} ps with B=1")
     assert first != second
     assert slowest([first, second]) == slowest([second, first]) == max(first, second)
+
+
+def test_garbled_waveform_fails_with_deck_and_line(runs, tmp_path):
+    deck, folder, _ = runs["step_5ps"]
+    copy = tmp_path / "garbled"
+    shutil.copytree(folder, copy)
+    job = next(job for job in deck.jobs if job.kind == "edge")
+    lines = (copy / job.output_file).read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (copy / job.output_file).write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=rf"ulox_inv_1\.tt_027C_1v80\.sp:line {job.line}: "):
+        characterise(deck, copy, [])
+
+
+def test_missing_leakage_file_fails_with_deck_and_line(runs, tmp_path):
+    deck, folder, _ = runs["step_5ps"]
+    copy = tmp_path / "missing"
+    shutil.copytree(folder, copy)
+    job = deck.jobs[1]
+    (copy / job.output_file).unlink()
+    with pytest.raises(MeasureError, match=rf"line {job.line}: .*no such file"):
+        characterise(deck, copy, [])

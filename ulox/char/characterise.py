@@ -1,6 +1,7 @@
 # From ngspice waveforms to Liberty tables
 from __future__ import annotations
 
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -46,6 +47,15 @@ def read_op(path: Path, names: list[str]) -> dict[str, float]:
     return found
 
 
+@contextmanager
+def at_job(deck: decks.Deck, job: decks.Job):
+    """Names the deck and the line of the job in any failed measure."""
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{deck.name}.sp:line {job.line}: {error}") from error
+
+
 def supply_volts(cell: decks.CellSpec, vdd: float) -> dict[str, float]:
     return {f"i(vs_{port.lower()})": vdd if decks.SUPPLY_RAILS[port] == "vdd" else 0.0
             for port in cell.supplies}
@@ -58,7 +68,8 @@ def leakage_nw(deck: decks.Deck, folder: Path) -> dict[tuple, float]:
     for job in deck.jobs:
         if job.kind != "leakage":
             continue
-        currents = read_op(folder / job.output_file, list(volts))
+        with at_job(deck, job):
+            currents = read_op(folder / job.output_file, list(volts))
         power = sum(-volts[name] * current for name, current in currents.items())
         found[tuple(sorted(job.state.items()))] = power * 1e9
     return found
@@ -155,7 +166,8 @@ def characterise(deck: decks.Deck, folder: Path, pg_pins: list[model.PgPin]) -> 
                 candidates = {name: [] for name in tables}
                 for side in group.states:
                     job = edges[(group.related_pin, tuple(sorted(side.items())), *point)]
-                    rising_in, falling_in = edge_figures(deck, job, folder, output, positive, leakage)
+                    with at_job(deck, job):
+                        rising_in, falling_in = edge_figures(deck, job, folder, output, positive, leakage)
                     out_rise, out_fall = (rising_in, falling_in) if positive else (falling_in, rising_in)
                     candidates["cell_rise"].append(out_rise.delay)
                     candidates["cell_fall"].append(out_fall.delay)
