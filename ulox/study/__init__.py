@@ -1,0 +1,1 @@
+# Study benches of the Ulox cells
