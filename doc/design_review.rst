@@ -53,9 +53,10 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
      - high: CI must end within 60 minutes
      - The inverter case is its own bench of seconds, used by the spec rows and F1. The study
        runs once, inside signoff, with 10 min of margin on 2 cores.
-     - In part: .ci/run and ``make test`` print the time of each step, and CI took 122 s on
-       2 cores at step 1 (Ulox architecture, section 14). The study and fault budget are
-       measured as plan steps 2 to 7 land.
+     - In part: .ci/run and ``make test`` print the time of each step. The inverter bench
+       (issue 8) runs 8 transients in one ngspice session, about 6 s a corner, and the two F1
+       entries re-run only it (signoff's faults check took 9 s for both). The study's budget
+       is measured when it lands (plan step 7).
    * - D4
      - netgen 1.5.321 with sky130A_setup.tcl on a TG XOR2: A and B swapped on the .subckt line
        only gives "Circuits match uniquely", because pins match by name.
@@ -93,7 +94,11 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
      - high: the study bench fails in signoff at ss
      - Half-cycles scale with the supply (at least 15 ns at 0.9 V), and before each edge the
        bench requires every output within 1% of a rail, failing the run otherwise.
-     - Not built yet: the study (plan step 7), ``brief:study:edp_sweep``.
+     - In part: the inverter bench (issue 8) requires the output within 1% of a rail before
+       each edge and at the end of the cycle and fails otherwise;
+       ``tests/test_inverter_bench.py::test_output_off_its_rail_before_an_edge_fails`` covers
+       it. The scaled half-cycles of the sweep come with the study (plan step 7),
+       ``brief:study:edp_sweep``.
    * - D8
      - With OMP_NUM_THREADS=1 a 200-inverter transient still ran 2 threads, and
        ``set num_threads=1`` in .spiceinit gave 1. A 2-worker pool would run 4 threads on
@@ -151,8 +156,10 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
      - high: the locked spec rows fail at ss
      - The inverter bench sets 1.8 V and 1.2 V itself at every corner, and the locked limits say
        so.
-     - Not built yet: the inverter bench (plan step 3). ``ulox:spec:inv_dE_1v8`` and
-       ``ulox:spec:inv_dE_1v2`` stay open.
+     - Built in issue 8: ``ulox/study/inverter.py`` sets 1.8 V and 1.2 V on VPWR and VPB at
+       every corner. In ``signoff run signoff/ulox.toml --only spec,faults`` at commit 2196e92,
+       ulox_inv_1 gives dE = 32.56 fJ at ss 100 C and 1.8 V, and both rows pass at both
+       corners (doc/inverter.md).
 
 Second review
 -------------

@@ -29,17 +29,21 @@ def both(tmp_path_factory):
     header.write_text(f".lib {models_file()} tt\n.temp 27\n")
     bench_folder = base / "bench"
     bench_folder.mkdir()
+    wide_folder = base / "wide"
+    wide_folder.mkdir()
     spec = decks.cell_spec("ulox_inv_1", NETLIST, {"Y": logic.parse("~A")}, 1.0)
     char_deck = decks.build_deck(spec, TT, slews=(FAST_SLEW_NS, SLOW_SLEW_NS), loads=(0.0, 0.001 * inverter.LOAD_FF))
     print(f"running the bench and a characteriser deck in {base}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         bench = pool.submit(inverter.run_bench, header, NETLIST, bench_folder)
+        wide = pool.submit(inverter.run_bench, header, CASES / "wide_inverter.spice", wide_folder)
         char = pool.submit(run_deck, char_deck, base / "char")
         figures = bench.result()
+        wide_figures = wide.result()
         char.result()
     cell = characterise(char_deck, base / "char", [])
     (power,) = cell.outputs[0].power
-    return figures, power
+    return figures, power, wide_figures
 
 
 def second_energy_fj(power, slew_row, load_column, load_ff, supply=1.8):
@@ -49,21 +53,21 @@ def second_energy_fj(power, slew_row, load_column, load_ff, supply=1.8):
 
 
 def test_energy_at_10ff_against_the_characteriser(both):
-    figures, power = both
+    figures, power, _ = both
     second = second_energy_fj(power, 0, 1, inverter.LOAD_FF)
     print(f"E(10 fF) at 1.8 V: bench {figures['inv_E_10fF_1v8_fJ']:.3f} fJ, characteriser {second:.3f} fJ")
     assert figures["inv_E_10fF_1v8_fJ"] == pytest.approx(second, rel=0.05)
 
 
 def test_no_load_energy_against_the_characteriser(both):
-    figures, power = both
+    figures, power, _ = both
     second = second_energy_fj(power, 0, 0, 0.0)
     print(f"E(no load) at 1.8 V: bench {figures['inv_E_noload_1v8_fJ']:.3f} fJ, characteriser {second:.3f} fJ")
     assert figures["inv_E_noload_1v8_fJ"] == pytest.approx(second, rel=0.1)
 
 
 def test_short_circuit_share_against_the_characteriser(both):
-    figures, power = both
+    figures, power, _ = both
     second = second_energy_fj(power, 1, 1, inverter.LOAD_FF) - second_energy_fj(power, 0, 1, inverter.LOAD_FF)
     share = figures["inv_short_circuit_1v8_fJ"]
     print(f"short-circuit share at 1.8 V: bench {share:.3f} fJ, characteriser {second:.3f} fJ")
@@ -72,7 +76,7 @@ def test_short_circuit_share_against_the_characteriser(both):
 
 
 def test_dE_against_c_v_squared(both):
-    figures, _ = both
+    figures, _, _ = both
     for tag, supply in (("1v8", 1.8), ("1v2", 1.2)):
         expected = inverter.LOAD_FF * supply * supply
         print(f"dE at {supply} V: {figures[f'inv_dE_{tag}_fJ']:.3f} fJ, C*V^2 {expected:.2f} fJ")
@@ -100,3 +104,11 @@ def test_output_off_its_rail_before_an_edge_fails():
 def test_missing_run_file_fails():
     with pytest.raises(MeasureError):
         inverter.cycle_energy_fj(CASES / "nothere.txt", inverter.Case(1.8, 10.0, 0.05))
+
+
+def test_published_energies_with_a_1_by_2_um_inverter(both):
+    _, _, wide = both
+    for name, published in inverter.PUBLISHED_FJ.items():
+        measured = wide[name.replace("pub_", "inv_")]
+        print(f"{name}: published {published} fJ, bench {measured:.3f} fJ")
+        assert measured == pytest.approx(published, rel=0.03)

@@ -90,6 +90,19 @@ holds them equal to the built ones (Liberty figures within 1 %).
 
 The tests read the Liberty files back with liberty-parser 0.0.29 from PyPI (`liberty.parser`).
 
+## Inverter bench
+
+signoff runs `ulox/study/inverter.py` as its [[bench]] `inverter` at both corners. It measures
+the energy per input cycle of ulox_inv_1 at 1.8 V and 1.2 V, whatever the corner's supply, and the
+locked spec rows `inv_dE_1v8` and `inv_dE_1v2` hold E(20 fF) - E(10 fF) within 10 % of C·V² of
+10 fF. Fault F1 (`tests/faults/rising_half.patch`) makes the bench count half the cycle, and
+signoff's faults check requires both rows to fail with it. `doc/inverter.md` describes the bench and
+gives its figures beside the published ones.
+
+To run the bench alone at one corner:
+
+    signoff sim signoff/ulox.toml inverter --corner tt_027C_1v80
+
 ## Cells
 
 The cells so far are ulox_inv_1 (Y = !A) and ulox_tap, the well tap. You can find their sizes in
