@@ -90,5 +90,5 @@ second simulation of each figure.
 | E(no load) | 1.73 fJ | 1.74 fJ | 10 % |
 | short-circuit share | 1.16 fJ | 1.15 fJ | same sign, 25 % |
 
-These values were printed by `pytest -s tests/test_inverter_bench.py` at commit 2196e92 with the
-wide-inverter case added.
+These values were printed by `pytest -s tests/test_inverter_bench.py` at commit 910720d, which also
+printed the six energies of the 1.0/2.0 um inverter quoted above.
