@@ -181,8 +181,11 @@ def test_columns_right_to_left_are_refused():
 @pytest.mark.parametrize("case, inside, past", [
     # Left: the diffusion edge is x - 85 - 40; 260 leaves 135 = difftap.3 / 2, 255 leaves 130.
     ("left", {"source_x": 260}, {"source_x": 255}),
-    # Right: 1380 - (x + 125); 1120 leaves 135, 1125 leaves 130.
-    ("right", {"drain_x": 1120}, {"drain_x": 1125}),
+    # Right: 1380 - (x + 125); 1120 leaves 135, 1125 leaves 130. There the Y strap would cover
+    # the poly licon at 1140 and pin A the drain's licons, so the poly licon moves to x = 240 and
+    # the case has no pins.
+    ("right", {"drain_x": 1120, "contact_x": 240, "pins": []},
+     {"drain_x": 1125, "contact_x": 240, "pins": []}),
 ])
 def test_diffusion_side_clearance(case, inside, past):
     draw(inverter(**inside))

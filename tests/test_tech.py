@@ -103,6 +103,15 @@ def test_np_gap_reasons_in_magic():
     assert m and int(m.group(1)) == tech.rule("licon.14")
 
 
+def test_mcon_enclosures_in_magic():
+    """Magic states met1 around an mcon twice: m1.4 on every side and m1.5 in one direction."""
+    drc = magic_section("drc")
+    m = re.search(r"^\s*surround mcon/m1 \*met1 (\d+) absence_illegal\b", drc, re.M)
+    assert m and int(m.group(1)) == tech.rule("m1.4")
+    m = re.search(r"^\s*surround mcon/m1 \*met1 (\d+) directional\b", drc, re.M)
+    assert m and int(m.group(1)) == tech.rule("m1.5")
+
+
 # ---------------------------------------------------------------------------------------------
 # Layer numbers PDKMaster leaves out.
 
@@ -196,7 +205,7 @@ PAIRS = {
 # one-direction rule the larger; a spacing or enclosure of a well or implant is the larger.
 PICKS = {
     "licon.5a": 40, "licon.7": 120, "licon.8": 50, "licon.8a": 85, "li.5": 80, "m1.4": 30,
-    "via.4a": 55, "via.5a": 90, "difftap.8": 230, "difftap.9": 390, "difftap.11": 170,
+    "m1.5": 60, "via.4a": 55, "via.5a": 90, "difftap.8": 230, "difftap.9": 390, "difftap.11": 170,
     "nsd.5a": 155,
 }
 
@@ -259,7 +268,7 @@ def test_kit_enclosures():
     # The kit's values, in nm, as its DRC manual gives them (Periphery rules)
     kit = {
         "licon.5a": 40, "licon.7": 120, "licon.8": 50, "licon.8a": 80, "li.5": 80, "m1.4": 30,
-        "via.4a": 55, "via.5a": 85, "difftap.8": 180, "difftap.9": 340, "difftap.11": 130,
+        "m1.5": 60, "via.4a": 55, "via.5a": 85, "difftap.8": 180, "difftap.9": 340, "difftap.11": 130,
         "nsd.5a": 125,
     }
     assert {name: tech.rule(name) for name in kit} == kit

@@ -54,6 +54,15 @@ def test_real_rules_give_the_row():
     assert (t.poly_pad_bottom, t.poly_pad_top) == (765, 1095)     # 845 - 80, 1015 + 80
 
 
+def test_real_rules_give_the_contact_row():
+    t = TEMPLATE
+    assert t.poly_pad_width == 270                                  # 170 + 2 x 50
+    assert (t.poly_pad_below, t.poly_pad_above) == (110, 155)       # 765 - 655, 1250 - 1095
+    assert t.poly_pass_min == 435                                   # 75 + 150 + 210
+    assert t.poly_pad_row_length == 480                             # 270 + 210
+    assert t.poly_pad_slide == 120                                  # 270 - 150
+
+
 def test_real_rules_give_the_wells_and_implants():
     t = TEMPLATE
     assert (t.nsdm_top, t.psdm_bottom) == (780, 1125)       # 655 + 125, 1250 - 125
@@ -107,10 +116,10 @@ def test_every_template_error_has_a_limit_case():
         "not positive", "off the grid", "track pitch", "under m1.1", "breaks ct.2", "difftap.3",
         "difftap.2_sc", "the budget", "p-diffusion", "within nsd.1", "narrower than nsd.2",
         "no nwell edge", "nwell.1", "does not enclose the p-tap", "n-tap", "npc.1", "LU.2",
-        "poly.4",
+        "poly.4", "does not halve onto",
     }
     source = (ROOT / "ulox" / "template.py").read_text()
-    assert source.count("raise TemplateError") == 20     # 18 limits, wn/wp off the grid, track
+    assert source.count("raise TemplateError") == 21     # 19 limits, wn/wp off the grid, track
     errors = " ".join(case["error"] for case in LIMITS)
     assert {piece for piece in pieces if piece not in errors} == set()
 

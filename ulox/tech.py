@@ -103,8 +103,8 @@ def rules_from(t) -> dict[str, Rule]:
 
     # Enclosure pairs
     # PDKMaster holds an asymmetric enclosure as two numbers in either order. The plain rules
-    # (licon.5a, licon.8, m1.4, via.4a) take the smaller number and the one-direction rules the
-    # larger; the well, implant and li1 rules take the larger.
+    # (licon.5a, licon.8, m1.4, via.4a) take the smaller number and the one-direction rules
+    # (licon.7, licon.8a, m1.5, via.5a) the larger; the well, implant and li1 rules take the larger.
     diff_enc = _enclosure(licon.min_bottom_enclosure, licon.bottom, "difftap")
     poly_enc = _enclosure(licon.min_bottom_enclosure, licon.bottom, "poly")
     li_enc = _enclosure(licon.min_top_enclosure, licon.top, "li")
@@ -161,6 +161,8 @@ def rules_from(t) -> dict[str, Rule]:
         ("m1.1", p["m1"].min_width, pm + "m1.min_width", "min. met1 width"),
         ("m1.2", p["m1"].min_space, pm + "m1.min_space", "min. met1 spacing"),
         ("m1.4", m1_enc_mcon.min(), pm + "mcon.min_top_enclosure", "met1 enclosure of mcon"),
+        ("m1.5", m1_enc_mcon.max(), pm + "mcon.min_top_enclosure",
+         "met1 enclosure of mcon in one direction (two opposite sides)"),
         ("via.1a", via.width, pm + "via.width", "via width (exact)"),
         ("via.4a", m1_enc_via.min(), pm + "via.min_bottom_enclosure", "met1 enclosure of via"),
         ("via.5a", m1_enc_via.max(), pm + "via.min_bottom_enclosure", "met1 enclosure of via in one direction"),

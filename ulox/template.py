@@ -63,9 +63,9 @@ def derive(rule=tech.rule, wn_nm: int | None = None) -> Template:
         raise TemplateError(f"manufacturing grid x.1b = {grid} nm is not positive")
 
     # Check the sizes that are halved
-    # A via or mcon is centred on a track, a licon on a column, and poly ends and diffusion face
-    # each other across a cell edge, so each of these halves must be on the grid.
-    for name in ("via.1a", "ct.1", "licon.1", "poly.2", "difftap.3", "nsd.2"):
+    # A via or mcon is centred on a track, a licon or gate on a column, and poly ends and
+    # diffusion face each other across a cell edge, so each of these halves must be on the grid.
+    for name in ("via.1a", "ct.1", "licon.1", "poly.2", "difftap.3", "nsd.2", "poly.1a"):
         if r(name) % (2 * grid):
             raise TemplateError(f"half of {name} is off the grid")
 
@@ -167,11 +167,31 @@ def derive(rule=tech.rule, wn_nm: int | None = None) -> Template:
     # it, so the n side binds poly.4.
     pad_bottom = t.add("poly_pad_bottom", licon_bottom - r("licon.8a"),
                        "poly licon bottom - poly enclosure of licon in one direction", "licon.8a")
-    t.add("poly_pad_top", licon_top + r("licon.8a"),
-          "poly licon top + poly enclosure of licon in one direction", "licon.8a")
+    pad_top = t.add("poly_pad_top", licon_top + r("licon.8a"),
+                    "poly licon top + poly enclosure of licon in one direction", "licon.8a")
     if pad_bottom - ndiff_top < r("poly.4"):
         raise TemplateError(f"the poly pad lies {pad_bottom - ndiff_top} nm from the n-diffusion, "
                             f"under poly.4 = {r('poly.4')} nm")
+
+    # Contact row share of a pad
+    pad_width = t.add("poly_pad_width", r("licon.1") + 2 * r("licon.8"),
+                      "licon width + poly enclosure of licon at both sides", "licon.1", "licon.8")
+    if pad_width % (2 * grid):
+        raise TemplateError(f"the poly pad, {pad_width} nm wide (licon.1 + 2 x licon.8), does not "
+                            f"halve onto the {grid} nm grid")
+    t.add("poly_pad_below", pad_bottom - ndiff_top, "poly pad bottom - n-diffusion top",
+          "licon.14", "licon.8a")
+    t.add("poly_pad_above", pdiff_bottom - pad_top,
+          "p-diffusion bottom - poly pad top", "licon.9", "nsd.5a", "licon.8a")
+    t.add("poly_pass_min", r("poly.4") + r("poly.1a") + r("poly.2"),
+          "poly to diffusion + poly width + poly spacing: the room a poly line needs to pass a pad",
+          "poly.4", "poly.1a", "poly.2")
+    t.add("poly_pad_row_length", pad_width + r("poly.2"),
+          "pad width + poly spacing: the contact row length a gate with its own pad takes",
+          "licon.1", "licon.8", "poly.2")
+    t.add("poly_pad_slide", pad_width - r("poly.1a"),
+          "pad width - gate length: the travel over which a pad still covers a poly.1a gate",
+          "licon.1", "licon.8", "poly.1a")
 
     # Row implants, cut square at the sides
     # nsdm and psdm reach half of nsd.2 past the rails, as the kit's cells' implants do. Across a

@@ -87,6 +87,8 @@ def page() -> str:
         raise ValueError("the n/p gap is no longer set by licon.9 + nsd.5a; rewrite its text")
     if T.ntap_bottom != T.tap_implant_edge + r["nsd.5a"]:
         raise ValueError("the n-tap no longer starts nsd.5a above the tap implant edge")
+    if max(T.poly_pad_below, T.poly_pad_above) >= T.poly_pass_min:
+        raise ValueError("a poly line now fits past a poly pad; rewrite the contact row text")
 
     def layer(name: str) -> str:
         return f"{name} ({L[name][0]}/{L[name][1]})"
@@ -169,6 +171,24 @@ def page() -> str:
         f"every poly contact), and the p-diffusion from {um(T.pdiff_bottom)} to "
         f"{um(T.pdiff_top)} um. Diffusion keeps {um(T.diff_side_clearance)} um (difftap.3 / 2) "
         f"from the cell's sides.",
+        "",
+        "## Poly contact row",
+        "",
+        f"- Every poly licon lies on the contact row, from y = {um(T.poly_licon_bottom)} to "
+        f"{um(T.poly_licon_top)} um, in a poly pad {um(T.poly_pad_width)} um wide (licon.1 + 2 x "
+        f"licon.8) and {um(T.poly_pad_top - T.poly_pad_bottom)} um tall (licon.1 + 2 x "
+        f"licon.8a), from {um(T.poly_pad_bottom)} to {um(T.poly_pad_top)} um.",
+        f"- No poly passes a pad in the n/p gap. The pad leaves {um(T.poly_pad_below)} um below it "
+        f"to the n-diffusion and {um(T.poly_pad_above)} um above it to the p-diffusion, while a "
+        f"poly line needs poly.4 + poly.1a + poly.2 = {um(r['poly.4'])} + {um(r['poly.1a'])} + "
+        f"{um(r['poly.2'])} = {um(T.poly_pass_min)} um to pass it.",
+        f"- So every gate with its own contact takes {um(T.poly_pad_row_length)} um of the contact "
+        f"row (the pad and poly.2, {um(T.poly_pad_width)} + {um(r['poly.2'])} um). Poly of "
+        f"another net, such as a full gate column, crosses the row only outside that length.",
+        f"- A pad covers a {um(r['poly.1a'])} um gate over {um(T.poly_pad_slide)} um of travel "
+        f"(pad width - poly.1a), so it can sit up to {um(T.poly_pad_slide // 2)} um either side of "
+        f"its gate's centre within that length. A pad further off is joined to its gate by poly "
+        f"on the contact row, which lengthens the gate's share of the row.",
         "",
         "## Wells and implants",
         "",

@@ -1,9 +1,10 @@
 # Template limit cases: each moves kit rules to the last value that derives and the next that fails
 # Read by tests/test_template.py and listed in doc/template.md by ulox/template_page.py. Values in nm.
 # Real rules: x.1b 5, li.1 = li.3 = 170, via.1a 150, via.4a 55, m1.1 = m1.2 = 140, ct.1 170,
-# ct.2 190, m1.4 30, poly.8 130, poly.2 210, licon.1 170, licon.7 120, licon.9 110, licon.14 190,
-# licon.15 100, nsd.1 380, nsd.2 380, nsd.5a 125, difftap.2 420, difftap.2_sc 360, difftap.3 270,
-# difftap.8 180, difftap.9 340, difftap.11 130, nwell.1 840, npc.1 270, LU.2 15000.
+# ct.2 190, m1.4 30, poly.1a 150, poly.8 130, poly.2 210, licon.1 170, licon.7 120, licon.8 50,
+# licon.9 110, licon.14 190, licon.15 100, nsd.1 380, nsd.2 380, nsd.5a 125, difftap.2 420,
+# difftap.2_sc 360, difftap.3 270, difftap.8 180, difftap.9 340, difftap.11 130, nwell.1 840,
+# npc.1 270, LU.2 15000.
 # With them: track 1 at 510, edge clearance 235, n/p gap 595, Wn 420, Wp 895, p-diffusion from
 # 1250, row psdm from 1125, tap implant edge 1505, n-tap 1630..2065 = 435 against 410.
 # The n-tap sum used below: n-tap height = 2380 - 1.5 nsd.2 - nsd.5a - p-diffusion bottom, and
@@ -50,6 +51,13 @@ inside = 210
 past = 215
 error = "half of poly.2 is off the grid"
 sum = "215 / 2 = 107.5"
+
+[[limit]]
+rule = "poly.1a"
+inside = 150
+past = 155
+error = "half of poly.1a is off the grid"
+sum = "155 / 2 = 77.5"
 
 [[limit]]
 rule = "difftap.3"
@@ -347,3 +355,10 @@ inside = 115
 past = 120
 error = "poly.4"
 sum = "190 - 115 = 75 = poly.4; 190 - 120 = 70"
+
+[[limit]]
+rule = "licon.8"
+inside = 50
+past = 51
+error = "does not halve onto the 5 nm grid"
+sum = "the pad is 170 + 2 x 51 = 272 wide, and 272 / 2 = 136"

@@ -18,6 +18,7 @@ class Rect:
     y0: int
     x1: int
     y1: int
+    net: str | None = None
 
     @property
     def width(self) -> int:
@@ -40,9 +41,9 @@ class CellLayout:
     rects: list[Rect] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
 
-    def rect(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> Rect:
+    def rect(self, layer: str, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> Rect:
         """Add a rectangle given by two corners in any order, after checking it."""
-        r = Rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        r = Rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net)
         self.check(r)
         self.rects.append(r)
         return r

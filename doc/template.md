@@ -32,6 +32,13 @@ are in um, and the code holds them as integers in nm.
 - So Wn + Wp <= 2.38 - 2 x 0.235 - 0.595 = 1.315 um in one finger. The library takes Wn = 0.42 um (difftap.2, the least nfet_01v8 width the combined models bin; difftap.2_sc would allow 0.36 um) and Wp = 0.895 um. The plan's 0.42 / 0.94 um overflows this budget by 0.045 um.
 - The n-diffusion runs from 0.235 to 0.655 um, the poly licon from 0.845 to 1.015 um (one height for every poly contact), and the p-diffusion from 1.25 to 2.145 um. Diffusion keeps 0.135 um (difftap.3 / 2) from the cell's sides.
 
+## Poly contact row
+
+- Every poly licon lies on the contact row, from y = 0.845 to 1.015 um, in a poly pad 0.27 um wide (licon.1 + 2 x licon.8) and 0.33 um tall (licon.1 + 2 x licon.8a), from 0.765 to 1.095 um.
+- No poly passes a pad in the n/p gap. The pad leaves 0.11 um below it to the n-diffusion and 0.155 um above it to the p-diffusion, while a poly line needs poly.4 + poly.1a + poly.2 = 0.075 + 0.15 + 0.21 = 0.435 um to pass it.
+- So every gate with its own contact takes 0.48 um of the contact row (the pad and poly.2, 0.27 + 0.21 um). Poly of another net, such as a full gate column, crosses the row only outside that length.
+- A pad covers a 0.15 um gate over 0.12 um of travel (pad width - poly.1a), so it can sit up to 0.06 um either side of its gate's centre within that length. A pad further off is joined to its gate by poly on the contact row, which lengthens the gate's share of the row.
+
 ## Wells and implants
 
 - nwell (64/20) runs from y = 1.03 um to 0.19 um past the top edge, and 0.19 um past the left and right edges. Its bottom edge lies midway, on the grid, between 0.995 um (the larger of n-diffusion top + difftap.9 and the tap's p-tap top + difftap.11) and 1.07 um (p-diffusion bottom - difftap.8). The side overhang makes a lone one-site cell's nwell 0.84 um wide (nwell.1 = 0.84 um).
@@ -71,6 +78,7 @@ tests/test_template.py moves each rule below to the last value that derives and 
 | ct.1 | 170 | 175 | - | half of ct.1 is off the grid | 175 / 2 = 87.5 |
 | licon.1 | 170 | 175 | - | half of licon.1 is off the grid | 175 / 2 = 87.5 |
 | poly.2 | 210 | 215 | - | half of poly.2 is off the grid | 215 / 2 = 107.5 |
+| poly.1a | 150 | 155 | - | half of poly.1a is off the grid | 155 / 2 = 77.5 |
 | difftap.3 | 270 | 275 | - | half of difftap.3 is off the grid | 275 / 2 = 137.5 |
 | nsd.2 | 380 | 385 | - | half of nsd.2 is off the grid | 385 / 2 = 192.5 |
 | li.1 | 170 | 175 | - | track pitch 345 | li.1 + li.3 = 175 + 170 = 345, not 340 |
@@ -113,6 +121,7 @@ tests/test_template.py moves each rule below to the last value that derives and 
 | LU.2 | 1230 | 1225 | - | LU.2 | tapcell distance = floor((LU.2 - 230) / 1000) um: 1 um at 1230, 0 at 1225 |
 | poly.4 | 110 | 115 | - | poly.4 | poly pad to n-diffusion = licon.14 - licon.8a = 190 - 80 = 110 |
 | licon.8a | 115 | 120 | - | poly.4 | 190 - 115 = 75 = poly.4; 190 - 120 = 70 |
+| licon.8 | 50 | 51 | - | does not halve onto the 5 nm grid | the pad is 170 + 2 x 51 = 272 wide, and 272 / 2 = 136 |
 
 ## Derived values
 
@@ -149,6 +158,12 @@ tests/test_template.py moves each rule below to the last value that derives and 
 | pdiff_top | 2.145 | pdiff bottom + Wp | - |
 | poly_pad_bottom | 0.765 | poly licon bottom - poly enclosure of licon in one direction | licon.8a |
 | poly_pad_top | 1.095 | poly licon top + poly enclosure of licon in one direction | licon.8a |
+| poly_pad_width | 0.27 | licon width + poly enclosure of licon at both sides | licon.1, licon.8 |
+| poly_pad_below | 0.11 | poly pad bottom - n-diffusion top | licon.14, licon.8a |
+| poly_pad_above | 0.155 | p-diffusion bottom - poly pad top | licon.9, nsd.5a, licon.8a |
+| poly_pass_min | 0.435 | poly to diffusion + poly width + poly spacing: the room a poly line needs to pass a pad | poly.4, poly.1a, poly.2 |
+| poly_pad_row_length | 0.48 | pad width + poly spacing: the contact row length a gate with its own pad takes | licon.1, licon.8, poly.2 |
+| poly_pad_slide | 0.12 | pad width - gate length: the travel over which a pad still covers a poly.1a gate | licon.1, licon.8, poly.1a |
 | implant_overhang | 0.19 | half of nsd.2: nsdm below VGND, psdm above VPWR | nsd.2 |
 | nsdm_top | 0.78 | ndiff top + implant enclosure | nsd.5a |
 | psdm_bottom | 1.125 | pdiff bottom - implant enclosure | nsd.5a |
@@ -206,6 +221,7 @@ tests/test_template.py moves each rule below to the last value that derives and 
 | m1.1 | 0.14 | min. met1 width | PDKMaster m1.min_width |
 | m1.2 | 0.14 | min. met1 spacing | PDKMaster m1.min_space |
 | m1.4 | 0.03 | met1 enclosure of mcon | PDKMaster mcon.min_top_enclosure |
+| m1.5 | 0.06 | met1 enclosure of mcon in one direction (two opposite sides) | PDKMaster mcon.min_top_enclosure |
 | via.1a | 0.15 | via width (exact) | PDKMaster via.width |
 | via.4a | 0.055 | met1 enclosure of via | PDKMaster via.min_bottom_enclosure |
 | via.5a | 0.085 | met1 enclosure of via in one direction | PDKMaster via.min_bottom_enclosure |
