@@ -52,18 +52,19 @@ def staggered(pitch: int) -> RowCell:
     from the other gate: A's at 415 (280..550), B's at 475 + pitch + 60. The n row runs
     VGND 260 / A / Y 690, the p row VPWR 260 / B / Y at the gate + 215 (licon.11)."""
     gate_b = 475 + pitch
-    return cell([Contact(260, "VGND", "VPWR"), Gate(475, "A", 415, rows="n"), Contact(690, "Y", None),
+    return cell([Contact(260, "VGND", "VPWR"), Gate(475, "A", 415, rows="n"),
+                 Contact(690, "Y", None),
                  Gate(gate_b, "B", gate_b + 60, rows="p"), Contact(gate_b + 215, None, "Y")])
 
 
 def test_half_gates_draw_within_their_rows():
     layout = draw(staggered(360))
-    columns = {r.net: r for r in layout.on("poly") if r.x1 - r.x0 == 150}
     # n half: from 235 - 130 up to the pad top; p half: from the pad bottom to 2145 + 130
-    assert (columns["A"].x0, columns["A"].y0, columns["A"].x1, columns["A"].y1) == (400, 105, 550, 1095)
-    assert (columns["B"].x0, columns["B"].y0, columns["B"].x1, columns["B"].y1) == (760, 765, 910, 2275)
+    assert boxes(layout, "poly", "A")[0] == (400, 105, 550, 1095)
+    assert boxes(layout, "poly", "B")[0] == (760, 765, 910, 2275)
     # The n half stays poly.4 below the p-diffusion, and the p half poly.4 above the n-diffusion
-    assert columns["A"].y1 <= 1250 - 75 and columns["B"].y0 >= 655 + 75
+    assert max(r.y1 for r in layout.on("poly") if r.net == "A") <= 1250 - 75
+    assert min(r.y0 for r in layout.on("poly") if r.net == "B") >= 655 + 75
     # Each row's diffusion runs from its own first to last contact
     assert boxes(layout, "diff") == [(135, 235, 815, 655), (135, 1250, 1175, 2145)]
 
@@ -78,7 +79,8 @@ def test_half_gates_of_two_nets_at_poly_2(pitch, ok):
     if ok:
         draw(staggered(pitch))
     else:
-        with pytest.raises(LayoutError, match=r"poly of A and poly of B lie 0\.205 um apart.*poly\.2"):
+        with pytest.raises(LayoutError,
+                           match=r"poly of A and poly of B lie 0\.205 um apart.*poly\.2"):
             draw(staggered(pitch))
 
 
@@ -91,7 +93,8 @@ def test_half_gates_of_two_nets_in_one_column_overlap():
 
 @pytest.mark.parametrize("rows", ["", "pn", "N", "npn"])
 def test_gate_rows_must_be_n_p_or_np(rows):
-    columns = [Contact(260, "VGND", "VPWR"), Gate(475, "A", 1140, rows=rows), Contact(690, "Y", "Y")]
+    columns = [Contact(260, "VGND", "VPWR"), Gate(475, "A", 1140, rows=rows),
+               Contact(690, "Y", "Y")]
     with pytest.raises(LayoutError, match="rows are 'np', 'n' or 'p'"):
         draw(cell(columns))
 
@@ -188,8 +191,8 @@ def joined(neighbour: int = 1195, pad_offset: int = 60, join=(400, 910), pad: in
     """A joined by poly from its n half at 475 to its p half at 835, its pad at `pad` on the join.
     B is an n half at `neighbour` with its pad `pad_offset` to its right. n row: VGND 260, A, Y
     690, B, Z at B + 215; p row: VPWR 260, A, Y 1050."""
-    columns = [Contact(260, "VGND", "VPWR"), Gate(475, "A", None, rows="n"), Contact(690, "Y", None),
-               Gate(835, "A", pad, rows="p"), Contact(1050, None, "Y"),
+    columns = [Contact(260, "VGND", "VPWR"), Gate(475, "A", None, rows="n"),
+               Contact(690, "Y", None), Gate(835, "A", pad, rows="p"), Contact(1050, None, "Y"),
                Gate(neighbour, "B", neighbour + pad_offset, rows="n"),
                Contact(neighbour + 215, "Z", None)]
     joins = [PolyJoin("A", *join)] if join else []
@@ -241,8 +244,8 @@ def test_gate_without_pad_or_join():
 def test_join_across_a_gate_of_another_net():
     """A joins its n half at 475 to its p half at 1265 across B's p half at 835 (pad 760..1030).
     p row: VPWR 260, B, Y 1050, A, Z 1480; n row: VGND 260, A, Y 690."""
-    columns = [Contact(260, "VGND", "VPWR"), Gate(475, "A", None, rows="n"), Contact(690, "Y", None),
-               Gate(835, "B", 895, rows="p"), Contact(1050, None, "Y"),
+    columns = [Contact(260, "VGND", "VPWR"), Gate(475, "A", None, rows="n"),
+               Contact(690, "Y", None), Gate(835, "B", 895, rows="p"), Contact(1050, None, "Y"),
                Gate(1265, "A", 1325, rows="p"), Contact(1480, None, "Z")]
     with pytest.raises(LayoutError, match=r"poly of [AB] and poly of [AB] overlap"):
         draw(cell(columns, sites=4, joins=[PolyJoin("A", 400, 1340)]))
@@ -369,7 +372,8 @@ def test_mcon_along_must_be_x_or_y():
 
 
 @pytest.mark.parametrize("y, ok", [
-    # A VGND mcon on the source strap at x = 230, above the rail's mcon (-85..85): 360 - 85 - 85 = 190
+    # A VGND mcon on the source strap at x = 230, above the rail's mcon (-85..85):
+    # 360 - 85 - 85 = 190
     (360, True), (355, False),
 ])
 def test_mcon_spacing_ct_2(y, ok):
@@ -377,7 +381,8 @@ def test_mcon_spacing_ct_2(y, ok):
     if ok:
         draw(desc)
     else:
-        with pytest.raises(LayoutError, match=r"mcon of VGND and of VGND lie 0\.185 um apart.*ct\.2"):
+        with pytest.raises(LayoutError,
+                           match=r"mcon of VGND and of VGND lie 0\.185 um apart.*ct\.2"):
             draw(desc)
 
 
@@ -396,7 +401,8 @@ def test_mcon_on_track_1_beside_the_rail(along, ok):
 
 
 def test_met1_draws_m1_1_wide():
-    layout = draw(inverter(met1=[Met1("Y", 400, 1190, 900, 1190), Met1("X", 1200, 600, 1200, 1800)]))
+    wires = [Met1("Y", 400, 1190, 900, 1190), Met1("X", 1200, 600, 1200, 1800)]
+    layout = draw(inverter(met1=wires))
     assert boxes(layout, "met1", "Y") == [(330, 1120, 970, 1260)]
     assert boxes(layout, "met1", "X") == [(1130, 530, 1270, 1870)]
 
@@ -409,7 +415,8 @@ def test_met1_spacing_m1_2(offset, ok):
     if ok:
         draw(desc)
     else:
-        with pytest.raises(LayoutError, match=r"met1 of Y and met1 of X lie 0\.135 um apart.*m1\.2"):
+        with pytest.raises(LayoutError,
+                           match=r"met1 of Y and met1 of X lie 0\.135 um apart.*m1\.2"):
             draw(desc)
 
 
@@ -520,7 +527,8 @@ def test_licon_spacing_licon_2(gap, ok):
     if ok:
         check_shapes(layout)
     else:
-        with pytest.raises(LayoutError, match=r"licon1 of A and of A lie 0\.165 um apart.*licon\.2"):
+        with pytest.raises(LayoutError,
+                           match=r"licon1 of A and of A lie 0\.165 um apart.*licon\.2"):
             check_shapes(layout)
 
 
@@ -547,8 +555,9 @@ def test_pin_stripe_near_a_licon_of_another_net(contact_x, ok):
     if ok:
         draw(desc)
     else:
-        with pytest.raises(LayoutError, match=r"pin Y \(0\.605 to 0\.775 um\) comes within li\.3 of "
-                                              r"the poly licons of A at x = 1\.025 um"):
+        with pytest.raises(LayoutError,
+                           match=r"pin Y \(0\.605 to 0\.775 um\) comes within li\.3 of "
+                                 r"the poly licons of A at x = 1\.025 um"):
             draw(desc)
 
 

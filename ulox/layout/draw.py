@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from ulox import tech
 from ulox.layout.describe import (GROUND, GROUND_BODY, POWER, POWER_BODY, Break, Contact, Gate,
-                                  Mcon, Met1, Pin, PolyJoin, RowCell, Strap, TapCell, Wire)
+                                  Mcon, Met1, Pin, PolyJoin, RowCell, TapCell, Wire)
 from ulox.layout.geom import CellLayout, LayoutError, Rect
 from ulox.template import TEMPLATE as T
 
@@ -114,7 +114,8 @@ def _check_description(desc: RowCell) -> None:
             net(col.n, f"contact at x = {col.x} nm (n)", optional=True)
             net(col.p, f"contact at x = {col.x} nm (p)", optional=True)
             if not col.n and not col.p:
-                raise LayoutError(f"{desc.name}: contact at x = {col.x} nm has a net on neither row")
+                raise LayoutError(f"{desc.name}: contact at x = {col.x} nm has a net on neither "
+                                  "row")
         elif isinstance(col, Gate):
             net(col.net, f"gate at x = {col.x} nm")
             if col.rows not in ("np", "n", "p"):

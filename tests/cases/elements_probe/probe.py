@@ -20,7 +20,10 @@ def description() -> RowCell:
     """ulox_inv_1 (A to AN) on sites 0 to 2, a break in both rows, then an inverter from AN to Y
     whose n and p gates are half columns apart, joined by poly. Met1 takes AN to the joined
     gates' pad, and an li1 wire on track 1 joins the Y drains."""
-    # Columns in nm, as the test file's hand sums give them
+    # Place the second inverter 170 (li.3) right of pin A's stripe (1055..1245), its VGND strap
+    # at 1500. The AN pad's li1 (1655..1825, 765..1095) lies 0.07 um right of and 0.155 um above
+    # that strap's top (0.1701 um across the corner) and 0.17 um above the Y strap at 1980. Y's p
+    # drain at 2400 puts its strap over pin Y's stripe (2445..2615).
     ground, gate_n, drain_n, gate_p, drain_p = 1500, 1765, 1980, 2185, 2400
     pad = 1740
     track2 = T.track_y(2)
