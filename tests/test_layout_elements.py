@@ -615,3 +615,34 @@ def test_probe_uses_every_element_and_draws(tmp_path):
     top = gdstk.read_gds(str(path)).top_level()
     assert [c.name for c in top] == ["elements_probe"]
     assert [r.cell.name for r in top[0].references] == ["ulox_tap", "probe_elements", "ulox_tap"]
+
+
+# ---------------------------------------------------------------------------------------------
+# Straps that enclose their licons across
+
+def test_strap_enclosing_across_is_li_5_wider_each_side_and_ends_at_the_licon():
+    # The VGND source at 260 strapped to the rail with its li1 across: the n licon 360..530 gets
+    # li1 85 + 80 = 165 either side (95..425) and no li1 above 530
+    desc = inverter(straps=[Strap("VGND", 260, "vgnd", "n", enclose="x"),
+                            Strap("VPWR", 260, "p", "vpwr"), Strap("Y", 690, "n", "p")])
+    shapes = boxes(draw(desc), "li1", "VGND")
+    assert (95, 360, 425, 530) in shapes
+    assert max(y1 for _, _, _, y1 in shapes) == 530
+
+
+def test_strap_enclosing_along_another_direction_fails():
+    desc = inverter(straps=[Strap("VGND", 260, "vgnd", "n", enclose="z")])
+    with pytest.raises(LayoutError, match="along 'x' or 'y'"):
+        draw(desc)
+
+
+def test_tg_xor2_vgnd_strap_must_enclose_across_beside_the_a_pad():
+    # In ulox_xor2_tg_1 the A pad's li1 (515..685, 765..1095) lies 235 above the VGND licon top at
+    # 530. Enclosed above and below, the VGND li1 reaches 610, 155 under the pad's li1, under li.3.
+    from ulox.cells import xor2_tg
+    desc = xor2_tg.description()
+    draw(desc)
+    desc.straps = [Strap(s.net, s.x, s.start, s.end) if (s.net, s.x) == ("VGND", 695) else s
+                   for s in desc.straps]
+    with pytest.raises(LayoutError, match=r"li1.*(VGND.*A|A.*VGND)"):
+        draw(desc)

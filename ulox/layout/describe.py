@@ -57,11 +57,14 @@ class PolyJoin:
 class Strap:
     """A vertical li1 strap of `net` centred at x, from one level to another. Levels: 'vgnd' and
     'vpwr' (the rails), 'n' and 'p' (the diffusion licons of the column at x), 'poly' (the poly
-    licon at x), 'track1' to 'track5' (a wire on that track)."""
+    licon at x), 'track1' to 'track5' (a wire on that track). `enclose` names the direction in
+    which the li1 encloses the licons it reaches by li.5: 'y' (above and below them) or 'x' (on
+    their left and right, li.1 + 2 li.5 wide, ending at the licons' own top and bottom)."""
     net: str
     x: int
     start: str
     end: str
+    enclose: str = "y"
 
 
 @dataclass(frozen=True)

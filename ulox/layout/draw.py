@@ -292,7 +292,10 @@ def draw_row_cell(desc: RowCell) -> CellLayout:
     half_li = T.li1_rail_width // 2
     tracks = {f"track{k}": k for k in range(T.first_pin_track, T.last_pin_track + 1)}
     for s in desc.straps:
-        ys = []
+        if s.enclose not in ("x", "y"):
+            raise LayoutError(f"{desc.name}: strap {s.net} at x = {um(s.x)} um encloses its licons "
+                              f"along {s.enclose!r}; li1 encloses them along 'x' or 'y'")
+        ys, sides = [], []
         for level in (s.start, s.end):
             if level == "vgnd":
                 ys += [-half_li, half_li]
@@ -306,12 +309,18 @@ def draw_row_cell(desc: RowCell) -> CellLayout:
                 if group.net != s.net:
                     raise LayoutError(f"{desc.name}: strap {s.net} at x = {um(s.x)} um reaches "
                                       f"the {level} licons of {group.net}")
-                ys += [group.bottom - li5, group.top + li5]
+                if s.enclose == "y":
+                    ys += [group.bottom - li5, group.top + li5]
+                else:
+                    ys += [group.bottom, group.top]
+                    sides.append(group)
             else:
                 raise LayoutError(f"{desc.name}: strap {s.net} at x = {s.x} nm reaches level "
                                   f"{level!r}, which has no licon there")
         hw = max(r("li.1"), lw) // 2
         cell.rect("li1", s.x - hw, min(ys), s.x + hw, max(ys), s.net)
+        for group in sides:
+            cell.rect("li1", s.x - half - li5, group.bottom, s.x + half + li5, group.top, s.net)
 
     # Pins: li1 stripes on the pin tracks, wide enough for the licons under them.
     for p in desc.pins:
