@@ -215,8 +215,13 @@ four block runs at about 49 min on 2 cores.
      - Half-columns replace split poly in the generator, and the template page states that no
        poly passes a pad. ulox_xor2_tg_1 is drawn before the AOI cells. A miss of the 7-site
        goal stays listed with its measured area, and the limit is not changed.
-     - Not built yet: issue 9, "ulox_xor2_tg_1, the transmission-gate XOR2" (plan step 4).
-       ``brief:cell:ulox_xor2_tg_1`` and ``ulox:goals:ulox_xor2_tg_1.area_um2`` stay open.
+     - In part, issue 9. The generator draws half-columns, poly joins and diffusion breaks, and
+       doc/template.md states that no poly passes a pad. ``tests/test_tg_floorplan.py``
+       reproduces 3.71 um and 3.19 um with the floor-plan search of doc/tg-floorplan.md. Neither
+       7-site plan wires in li1 and met1, so ulox_xor2_tg_1 is drawn in 9 sites with full
+       columns and passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and
+       rebuilt in ``signoff run signoff/ulox.toml`` at commit affb2ec.
+       ``ulox:goals:ulox_xor2_tg_1.area_um2`` stays open with its area, 9.8532 um2.
    * - D16
      - The first block holds the parity tree alone, because no AND cell exists yet, but
        ulox_block.sv also has a, b and eq. The equivalence proof then fails by the plan's own

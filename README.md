@@ -105,8 +105,18 @@ To run the bench alone at one corner:
 
 ## Cells
 
-The cells so far are ulox_inv_1 (Y = !A) and ulox_tap, the well tap. You can find their sizes in
-their LEF views and their transistor widths on the template page.
+The cells so far are:
+
+| cell | function | sites | page |
+|---|---|---|---|
+| ulox_inv_1 | Y = !A | 3 | transistor widths on the template page |
+| ulox_tap | well tap | 1 | the template page |
+| ulox_xor2_tg_1 | Y = A ^ B, transmission gates | 9 | doc/cells/ulox_xor2_tg_1.md, doc/tg-floorplan.md |
+
+ulox_xor2_tg_1 misses the 7-site goal of the specification; `signoff/pending` gives its area. The
+floor-plan search behind it runs as `.venv/bin/python -m ulox.cells.tg_floorplan` (about 12 s).
+Fault F3 (`tests/faults/swap_tg_ab_*.patch`) exchanges its A and B in the schematic, and
+signoff's faults check requires LVS to fail with each.
 
 Two more targets can be run by themselves:
 

@@ -182,12 +182,21 @@ project checked the li1, mcon and met1 rectangles of this table, with the pins' 
 track-2 landings added. It found every net connected and no width, spacing (corner to corner) or
 mcon enclosure fault. That is no sign-off: poly, diffusion, licons and implants were not drawn.
 
-The routing needs three things the generator does not do today.
+The cell as drawn (`ulox/cells/xor2_tg.py`, doc/cells/ulox_xor2_tg_1.md) follows this table with
+three changes. The generator centres every pin stripe on its site and widens it both ways over its
+own licons, so pin Y covers 2.36 to 2.70 um. The AN pad moves to 2.955 um to keep 0.17 um from that
+stripe, and pin Y spans tracks 1 and 2 only, clear of the BN contact at 2.875 um. A's mcon on the
+0.60 um pad moves to 0.68 um to keep m1.2 from AN's mcon at 0.26 um. It passes signoff's drc, lvs,
+lef and abutment checks (`signoff run signoff/ulox.toml` at commit affb2ec).
 
-- The AN pad sits 0.21 um right of its gate, past the 0.12 um limit of the search, so that it keeps
-  0.34 um from pin Y. Within the limit the same plan needs 4.18 um, 10 sites.
+The routing needed three things that the search and the generator did not allow before this cell.
+
+- The AN pad sits right of its gate (0.21 um in the table, 0.295 um as drawn), past the 0.12 um
+  limit of the search. Within the limit the same plan needs 4.18 um, 10 sites. The generator has
+  no such limit; the inverter's pad sits 0.665 um off its gate.
 - The VGND n contacts beside the A pad at 0.60 and the BN pad at 3.735 carry li1 0.33 um wide,
-  enclosing the licon at its sides, so that the pads' li1 keeps 0.17 um from them.
+  enclosing the licon at its sides, so that the pads' li1 keeps 0.17 um from them. A strap now
+  takes `enclose="x"` for this.
 - Two diffusion breaks in the p row, and n contacts up to 0.735 um from a gate (n BN at 1.49 from
   MN1, n BT at 3.395 from MN0), which adds diffusion resistance to MN1 and MN0.
 
