@@ -58,7 +58,7 @@ is higher than the published one because the extracted netlist holds its drain j
 which the document's netlists leave out.
 
 The short-circuit share of ulox_inv_1 is about a sixth of the published one. The document does not
-give its inverter's sizes, so the bench was run on three hand-written inverters with no drain areas
+give its inverter's sizes, so the bench was run on three inverter netlists written for the test, with no drain areas
 (0.42/0.895, 0.65/1.0 and 1.0/2.0 um of nfet_01v8/pfet_01v8). The 1.0/2.0 um inverter gives all six
 published energies within 0.5 %, its short-circuit share of 4.92 fJ included, so the difference comes
 from the size of ulox_inv_1's transistors against the 10 fF load, not from the accounting.
@@ -79,7 +79,7 @@ comes out near 0 fJ. signoff plants it twice, once for each spec row:
 
 ## Cross-checks
 
-`tests/test_inverter_bench.py` runs the bench on a hand-written inverter netlist
+`tests/test_inverter_bench.py` runs the bench on the test's own inverter netlist
 (tests/cases/char/inverter.spice) beside a characteriser deck of the same netlist at the bench's
 edges and loads. The characteriser's rise plus fall internal energy, plus C·V² of the load, is the
 second simulation of each figure.
