@@ -200,9 +200,37 @@ The routing needed three things that the search and the generator did not allow 
 - Two diffusion breaks in the p row, and n contacts up to 0.735 um from a gate (n BN at 1.49 from
   MN1, n BT at 3.395 from MN0), which adds diffusion resistance to MN1 and MN0.
 
-No routing was found in 8 sites, and 8 sites was not shown to fail. An 8-site plan would need
-straps for AN, BN, BT and Y or a met1 order without crossings, and the 8-site plans of the search
-(3.23 to 3.65 um in join mode) were not worked through one by one.
+No routing was found in 8 sites. The next section gives the 8-site plans that were worked
+through and what stopped each.
+
+### Plans tried in 8 sites
+
+At commit c5b33c6, `python -m ulox.cells.tg_floorplan --mode join --slack 490` lists 642 plans
+of 8 sites (mirror images counted once). Every one has six pads except 24 with five, and those 24
+need 3.60 um or more and two diffusion breaks. Four plans were worked through against the wiring
+facts above. Plans 8a and 8b are two of the four plans without a break, those with the B inverter
+beside the A inverter, at the search's least width. Plans 8c and 8d are five-pad plans in which the
+A gates of the inverter and of a transmission gate share one poly island, so that A needs no met1.
+
+| plan | search width (um) | rows, left to right (x in um) | pads (x in um) |
+|---|---|---|---|
+| 8a | 3.23 | n: AN [A] VGND [B] BN [MN1 A, n only] Y [AN] BT [BN] VGND; p: AN [A] VPWR [B] BN [AN] Y [MP0 A, p only] BT [BN] VPWR | A, B, A, AN, A, BN |
+| 8b | 3.23 | the rows of 8a with MP1 AN (p only), a full A column and MN0 AN (n only) | A, B, AN, A, AN, BN |
+| 8c | 3.62 | n: BN 0.69 [B 0.905] VGND 1.12 [A 1.335] AN 1.55, break, BN 2.07 [A 2.285] Y 2.50 [MN0 AN 2.715] BT 2.93 [BN 3.145] VGND 3.36; p: Y 0.26 [MP1 AN 0.475] BN 0.69 [B 0.905] VPWR 1.12 [A 1.335] AN 1.55, break, Y 2.07 [A 2.285] BT 2.50 [BN 3.145] VPWR 3.36 | AN 0.355, B 0.895, A island 1.24 to 2.36, AN 2.705, BN 3.185 |
+| 8d | 3.65 | n: VGND 0.69 [A 0.905] AN 1.12, break, BN 1.64 [A 1.855] Y 2.07 [AN 2.285] BT 2.50 [MNT BN 2.715] VGND 2.93 [B 3.175] BN 3.39; p: BT 0.26 [MPT BN 0.475] VPWR 0.69 [A 0.905] AN 1.12, break, BT 1.64 [A 1.855] Y 2.07 [AN 2.285] BN 2.50 [B 3.175] VPWR 3.39 | BN 0.355, A island 0.76 to 1.93, AN 2.275, BN 2.755, B 3.235 |
+
+| plan | what blocks it |
+|---|---|
+| 8a | It routes, but in 4.02 um. A runs in met1 on track 2 over its three pads, AN on track 1 from its strap at 0.26 um to its pad, with li1 from the pad down to track 1, and BN on track 4 from its strap to a pad over the right-hand supply contact. Y crosses as an li1 strap from its n contact to track 5 and along track 5 to its p contact, and BT as a strap. The contact row then holds ten items: AN strap 0.26, A pad 0.64, B pad and pin 1.15, BN strap 1.49, A pad 1.83, Y strap 2.17, AN pad 2.51, A pad 2.99, BT strap 3.33 and the last contact at 3.76 um, which 8 sites would hold at 3.42 um. A description of this routing, written for the study and not kept in the project, draws with the generator at 9 sites without error (pins A and Y left out). Pushed into 8 sites the generator stops at li.3, with the li1 of the A pad 0.055 um from the BN strap, because the AN gate's poly holds that pad at 1.715 um. |
+| 8b | The same ten items in the order AN strap, A pad, B pad, BN strap, AN pad, A pad, Y strap, AN pad, BT strap, BN pad put the last contact at 3.76 um as well. It was not drawn. |
+| 8c | B has no pin. Its pad lies between the BN contacts at 0.69 um and the supply contacts at 1.12 um, and a pin stripe at either of the pin positions near it (0.69 and 1.15 um) comes within li.3 of their licons. On the right the AN pad is held between the A island's poly and the BN gate, at 2.705 to 2.785 um with all 60 nm of slack, 0.145 to 0.285 um from a BT strap at its n contact (2.93 to 2.99 um). |
+| 8d | Y's contacts line up at 2.07 um, but the AN pad is held between the A island (to 1.93 um) and the MNT gate at 2.715 um, at 2.275 to 2.325 um, 0.205 to 0.255 um from a Y strap. BN (terminals from 0.355 to 3.39 um) and BT (0.26 to 2.50 um) both span that x, and no met1 crossing for Y was found there either. |
+
+The six-pad plans are short of room in the contact row. When AN, BN, BT and Y each cross it in li1,
+the ten items stand at least 0.34 um apart, and with six pads among four straps two pads are
+neighbours at 0.48 um. That is 3.20 um from the first item to the last, and with at least 0.24 um
+from each side it is the whole of 3.68 um before the gates or the pins take any of it. The five-pad
+plans leave 30 to 80 nm of slack, and in the two worked through that slack is far from enough.
 
 ## Limits of the search
 
