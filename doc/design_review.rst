@@ -218,7 +218,8 @@ four block runs at about 49 min on 2 cores.
      - In part, issue 9. The generator draws half-columns, poly joins and diffusion breaks, and
        doc/template.md states that no poly passes a pad. ``tests/test_tg_floorplan.py``
        reproduces 3.71 um and 3.19 um with the floor-plan search of doc/tg-floorplan.md. Neither
-       7-site plan wires in li1 and met1, so ulox_xor2_tg_1 is drawn in 9 sites with full
+       7-site plan wires in li1 and met1, nor do the four 8-site plans worked through, so
+       ulox_xor2_tg_1 is drawn in 9 sites with full
        columns and passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and
        rebuilt in ``signoff run signoff/ulox.toml`` at commit affb2ec.
        ``ulox:goals:ulox_xor2_tg_1.area_um2`` stays open with its area, 9.8532 um2.
