@@ -8,14 +8,18 @@ and the GDS numbers of the kit's KLayout layer properties.
 """
 from __future__ import annotations
 
+import importlib.util
+import shutil
+import subprocess
 from collections import Counter
+from pathlib import Path
 
 import gdstk
 import pytest
 
 from ulox import tech
 from ulox.build import _lef_pins
-from ulox.cells import CELLS, inv
+from ulox.cells import CELLS, inv, xor2_aoi
 from ulox.layout import draw as draw_module
 from ulox.layout.describe import Contact, Gate, Pin, RowCell, Strap, TapCell
 from ulox.layout.draw import draw
@@ -28,7 +32,8 @@ ROW_NM = 2380
 TRACK_Y_NM = {k: 170 + 340 * k for k in range(7)}
 PIN_TRACKS = range(1, 6)
 MCON_HALF_NM = 85           # ct.1 = 0.17 um
-WIDTH_NM = {"ulox_inv_1": 3 * SITE_NM, "ulox_tap": SITE_NM, "ulox_xor2_tg_1": 9 * SITE_NM}
+WIDTH_NM = {"ulox_inv_1": 3 * SITE_NM, "ulox_tap": SITE_NM, "ulox_xor2_tg_1": 9 * SITE_NM,
+            "ulox_xor2_aoi_1": 7 * SITE_NM}
 
 # The kit's GDS layer/datatype for each layer the generator draws.
 KIT_GDS = {
@@ -350,7 +355,7 @@ def test_pin_site_outside_the_cell(site):
 # The drawn cells
 
 def test_cells_draw(cells):
-    assert set(cells) == {"ulox_inv_1", "ulox_tap", "ulox_xor2_tg_1"}
+    assert set(cells) == {"ulox_inv_1", "ulox_tap", "ulox_xor2_tg_1", "ulox_xor2_aoi_1"}
     for name, c in cells.items():
         assert (c.width, c.height) == (WIDTH_NM[name], ROW_NM), name
         for layer in ("prBoundary", "areaid.sc"):
@@ -468,3 +473,32 @@ def test_gds_of_the_boundary_in_um(cells, tmp_path):
     xs = sorted({round(x, 6) for x, _ in boundary[0].points})
     ys = sorted({round(y, 6) for _, y in boundary[0].points})
     assert (xs, ys) == ([0, 1.38], [0, 2.38])
+
+
+# ---------------------------------------------------------------------------------------------
+# Fault F2
+
+def test_aoi_inner_node_cut_still_draws(tmp_path):
+    """The F2 patch applies to the description, removes the one met1 wire of P, and the cut cell
+    still draws, so that the fault's `make gds` builds."""
+    source = Path("ulox/cells/xor2_aoi.py")
+    copy = tmp_path / source
+    copy.parent.mkdir(parents=True)
+    shutil.copy(source, copy)
+    done = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i",
+                           str(Path("tests/faults/cut_aoi_inner.patch").resolve())],
+                          capture_output=True, text=True)
+    print(done.stdout.strip())
+    assert done.returncode == 0, done.stderr
+
+    spec = importlib.util.spec_from_file_location("cut_xor2_aoi", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    whole, cut = xor2_aoi.description(), module.description()
+    assert [w for w in whole.met1 if w.net == "P"] != []
+    assert [w for w in cut.met1 if w.net == "P"] == []
+    assert [w for w in whole.met1 if w not in cut.met1] == [w for w in whole.met1 if w.net == "P"]
+
+    # Only the met1 pads of P's two mcons stay, one on each contact
+    pads = [r for r in draw(cut).on("met1") if r.net == "P"]
+    assert len(pads) == 2 and pads[0].x1 < pads[1].x0
