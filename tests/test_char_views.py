@@ -8,7 +8,7 @@ from ulox.char import model
 from ulox.char.liberty import read_liberty, read_table, select_cell, text
 from ulox.char.library import lef_area, limits_corners
 
-CELLS = ["ulox_inv_1", "ulox_tap", "ulox_xor2_tg_1"]
+CELLS = ["ulox_inv_1", "ulox_tap", "ulox_xor2_tg_1", "ulox_xnor2_oai_1"]
 LIBS = [Path("lib") / f"ulox__{corner.name}.lib" for corner in limits_corners()]
 TYPICAL = Path("lib/ulox__tt_027C_1v80.lib")
 PATH = re.compile(r"^\s*(?:if \((?P<cond>[^)]*)\) )?\((?P<pin>\w+) (?P<sign>[+-])=> (?P<out>\w+)\) = "

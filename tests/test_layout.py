@@ -28,7 +28,8 @@ ROW_NM = 2380
 TRACK_Y_NM = {k: 170 + 340 * k for k in range(7)}
 PIN_TRACKS = range(1, 6)
 MCON_HALF_NM = 85           # ct.1 = 0.17 um
-WIDTH_NM = {"ulox_inv_1": 3 * SITE_NM, "ulox_tap": SITE_NM, "ulox_xor2_tg_1": 9 * SITE_NM}
+WIDTH_NM = {"ulox_inv_1": 3 * SITE_NM, "ulox_tap": SITE_NM, "ulox_xor2_tg_1": 9 * SITE_NM,
+            "ulox_xnor2_oai_1": 7 * SITE_NM}
 
 # The kit's GDS layer/datatype for each layer the generator draws.
 KIT_GDS = {
@@ -350,7 +351,7 @@ def test_pin_site_outside_the_cell(site):
 # The drawn cells
 
 def test_cells_draw(cells):
-    assert set(cells) == {"ulox_inv_1", "ulox_tap", "ulox_xor2_tg_1"}
+    assert set(cells) == {"ulox_inv_1", "ulox_tap", "ulox_xor2_tg_1", "ulox_xnor2_oai_1"}
     for name, c in cells.items():
         assert (c.width, c.height) == (WIDTH_NM[name], ROW_NM), name
         for layer in ("prBoundary", "areaid.sc"):

@@ -90,7 +90,8 @@ def drawn(tmp_path_factory) -> Path:
 
 def test_lef_step_writes_every_cell_from_a_clean_gds(drawn, tmp_path):
     paths = build.lef(drawn, tmp_path / "lef")
-    assert sorted(p.name for p in paths) == ["ulox_7t.lef", "ulox_inv_1.lef", "ulox_tap.lef", "ulox_xor2_tg_1.lef"]
+    assert sorted(p.name for p in paths) == ["ulox_7t.lef", "ulox_inv_1.lef", "ulox_tap.lef",
+                                                 "ulox_xnor2_oai_1.lef", "ulox_xor2_tg_1.lef"]
 
 
 def test_lef_step_stops_on_a_truncated_gds(drawn, tmp_path):
