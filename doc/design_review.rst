@@ -222,7 +222,12 @@ four block runs at about 49 min on 2 cores.
        ulox_xor2_tg_1 is drawn in 9 sites with full
        columns and passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and
        rebuilt in ``signoff run signoff/ulox.toml`` at commit affb2ec.
-       ``ulox:goals:ulox_xor2_tg_1.area_um2`` stays open with its area, 9.8532 um2.
+       ``ulox:goals:ulox_xor2_tg_1.area_um2`` stays open with its area, 9.8532 um2. Issue 10:
+       ulox_xor2_aoi_1 and ulox_xnor2_oai_1 are 7 sites each (7.6636 um2, both goals pass in the
+       same run). Both put the inner-signal transistor at the supply side, and both place in
+       2.75 um but need the seventh site to wire. The schematic runs of both orders are in
+       doc/cells/ulox_xor2_aoi_1.md (``python -m ulox.study.pullup_order`` at commit bd37a5a)
+       and doc/cells/ulox_xnor2_oai_1.md.
    * - D16
      - The first block holds the parity tree alone, because no AND cell exists yet, but
        ulox_block.sv also has a, b and eq. The equivalence proof then fails by the plan's own

@@ -144,4 +144,21 @@ fills 7 sites.
 
 ## Delays
 
-The Liberty delays of this cell come with its integration into the library.
+The delays below are OpenSTA's `report_dcalc` of the committed `lib/ulox__tt_027C_1v80.lib` and
+`lib/ulox__ss_100C_1v60.lib` at commit c6d7e3e, with a 0.05 ns input transition and a 10 fF load.
+The kit's sky130_fd_sc_hd__xnor2_1 is read the same way from its own Liberty (tt at 25 C, ss at
+100 C and 1.60 V). All delays are in ps.
+
+| arc | side state | sense | tt 27 C | ss 100 C | kit xnor2_1 tt | kit xnor2_1 ss |
+|---|---|---|---|---|---|---|
+| A rise to Y rise | B = 1 | positive | 167.1 | 248.7 | 162.4 | 270.1 |
+| A fall to Y fall | B = 1 | positive | 178.3 | 292.7 | 161.5 | 286.4 |
+| A rise to Y fall | B = 0 | negative | 144.2 | 252.6 | 105.3 | 210.8 |
+| A fall to Y rise | B = 0 | negative | 191.3 | 251.8 | 254.9 | 410.6 |
+| B rise to Y rise | A = 1 | positive | 171.8 | 260.0 | 160.5 | 260.9 |
+| B fall to Y fall | A = 1 | positive | 184.6 | 300.6 | 159.5 | 276.3 |
+| B rise to Y fall | A = 0 | negative | 130.4 | 225.5 | 95.4 | 189.9 |
+| B fall to Y rise | A = 0 | negative | 178.0 | 233.6 | 237.1 | 384.3 |
+| worst | | | 191.3 | 300.6 | 254.9 | 410.6 |
+
+The worst arc is 0.75 times the kit's at tt and 0.73 times at ss.

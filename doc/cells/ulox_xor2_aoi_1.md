@@ -116,4 +116,22 @@ netlist are written to `build/study/pullup_order/ulox_xor2_aoi_1/`.
 
 ## Delays
 
-The Liberty delays of the drawn cell come with the library's integration.
+The delays below are OpenSTA's `report_dcalc` of the committed `lib/ulox__tt_027C_1v80.lib` and
+`lib/ulox__ss_100C_1v60.lib` at commit c6d7e3e, with a 0.05 ns input transition and a 10 fF load.
+The kit's sky130_fd_sc_hd__xor2_1 is read the same way from its own Liberty (tt at 25 C, ss at
+100 C and 1.60 V). All delays are in ps.
+
+| arc | side state | sense | tt 27 C | ss 100 C | kit xor2_1 tt | kit xor2_1 ss |
+|---|---|---|---|---|---|---|
+| A rise to Y rise | B = 0 | positive | 248.4 | 347.0 | 226.9 | 377.6 |
+| A fall to Y fall | B = 0 | positive | 203.8 | 309.5 | 186.6 | 339.8 |
+| A rise to Y fall | B = 1 | negative | 130.9 | 226.6 | 95.8 | 197.3 |
+| A fall to Y rise | B = 1 | negative | 174.4 | 228.3 | 241.4 | 390.3 |
+| B rise to Y rise | A = 0 | positive | 228.9 | 317.0 | 233.7 | 392.5 |
+| B fall to Y fall | A = 0 | positive | 188.6 | 287.9 | 168.3 | 312.5 |
+| B rise to Y fall | A = 1 | negative | 135.7 | 237.5 | 91.8 | 188.7 |
+| B fall to Y rise | A = 1 | negative | 187.1 | 245.0 | 223.6 | 359.1 |
+| worst | | | 248.4 | 347.0 | 241.4 | 392.5 |
+
+The worst arc is 1.03 times the kit's at tt and 0.88 times at ss. It is the rise through the NOR2
+and then the pfet gated by N, which sits at the supply side of the pull-up.
