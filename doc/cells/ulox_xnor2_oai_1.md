@@ -40,35 +40,18 @@ All transistors have L = 0.15 um. The source is `cells/ulox_xnor2_oai_1/ulox_xno
 The OAI21 pull-down puts the M nfet in series with the parallel A and B nfets, and either can sit
 at the ground side. Both orders were simulated on the schematic with the project's characteriser
 at a 0.03 ns input slew (20 to 80 %, a 50 ps full ramp) and a 10 fF load. The second netlist is
-`tests/cases/xnor2_oai/ulox_xnor2_oai_1_m_at_output.cdl`, which differs only in the pull-down. You
-run the comparison from the project root (about 45 s, in build/pulldown_order/):
+`tests/cases/xnor2_oai/ulox_xnor2_oai_1_m_at_output.cdl`, which differs only in the pull-down. The
+AOI cell's study script turns the stack round in the same way, and you run it from the project root
+(about 10 s, in build/study/pullup_order/ulox_xnor2_oai_1/):
 
 ```
-.venv/bin/python - <<'EOF'
-from pathlib import Path
-from ulox.char import deck, logic, model
-from ulox.char.characterise import characterise
-from ulox.char.run import run_deck
-
-netlists = {"M at ground": Path("cells/ulox_xnor2_oai_1/ulox_xnor2_oai_1.cdl"),
-            "M at output": Path("tests/cases/xnor2_oai/ulox_xnor2_oai_1_m_at_output.cdl")}
-corners = [model.Corner("tt_027C_1v80", "tt", 1.8, 27), model.Corner("ss_100C_1v60", "ss", 1.6, 100)]
-for order, netlist in netlists.items():
-    spec = deck.cell_spec("ulox_xnor2_oai_1", netlist, {"Y": logic.parse("!(A ^ B)")})
-    for corner in corners:
-        built = deck.build_deck(spec, corner, slews=(0.03,), loads=(0.01,))
-        folder = Path("build/pulldown_order") / order.replace(" ", "_") / corner.name
-        folder.mkdir(parents=True, exist_ok=True)
-        run_deck(built, folder)
-        for timing in characterise(built, folder, []).outputs[0].timing:
-            rise, fall = timing.cell_rise.values[0][0], timing.cell_fall.values[0][0]
-            print(f"{order}, {corner.name}, {timing.related_pin} when {timing.when}: "
-                  f"rise {rise * 1e3:.1f} ps, fall {fall * 1e3:.1f} ps")
-EOF
+.venv/bin/python -m ulox.study.pullup_order --cell ulox_xnor2_oai_1 --inner Q --rail VGND \
+    --output Y --function '!(A ^ B)'
 ```
 
-The delays below were printed by that command on the two netlists as committed with this page, in
-ps (tt is 27 C and 1.8 V, ss is 100 C and 1.6 V):
+The delays below were printed by that command at commit 92f62a4, in ps (tt is 27 C and 1.8 V, ss
+is 100 C and 1.6 V). A characteriser script run on the two netlists before that gave the same
+values.
 
 | arc | side state | M at ground, tt | M at output, tt | M at ground, ss | M at output, ss |
 |---|---|---|---|---|---|
