@@ -2,16 +2,15 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ulox.char import deck as decks
 from ulox.char import logic
-from ulox.char.characterise import characterise
-from ulox.char.library import limits_corners
+from ulox.char.library import limits_corners, run_all
 from ulox.char.measure import MeasureError
-from ulox.char.run import RunError, run_deck
+from ulox.char.run import RunError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -112,13 +111,10 @@ def run(cdl: Path, cell: str, inner: str, rail: str, output: str, function: str,
         spec = decks.cell_spec(cell, path, functions)
         for corner in limits_corners():
             jobs[(order, corner.name)] = decks.build_deck(spec, corner, slews=(SLEW_NS,), loads=(LOAD_PF,))
-    print(f"running {len(jobs)} ngspice decks in {folder}")
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        runs = {key: pool.submit(run_deck, deck, folder / f"{key[0]}_{key[1]}") for key, deck in jobs.items()}
-        for future in runs.values():
-            future.result()
-    return {key: arc_delays(characterise(deck, folder / f"{key[0]}_{key[1]}", []))
-            for key, deck in jobs.items()}
+    workers = len(os.sched_getaffinity(0))
+    print(f"running {len(jobs)} ngspice decks in {folder} on {workers} workers")
+    results = run_all([(deck, folder / f"{key[0]}_{key[1]}") for key, deck in jobs.items()], workers)
+    return {key: arc_delays(cell) for key, (cell, _) in zip(jobs, results)}
 
 
 def table(results: dict[tuple[str, str], dict[str, float]]) -> str:
