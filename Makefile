@@ -4,6 +4,7 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+export FLOW_HOME ?= /opt/orfs/flow
 
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -21,19 +22,19 @@ why.klayout := KLayout 0.30, used by signoff for DRC
 why.ngspice := ngspice 45, used by the characteriser and by signoff to simulate cells
 why.stdbuf := coreutils stdbuf, which line-buffers ngspice's output for the characteriser
 why.yosys := Yosys, used by signoff and the tests to read Liberty
-why.openroad := OpenROAD, used by signoff for the routed block
+why.openroad := OpenROAD, used by the pin-access sweep and by signoff for the routed block
 why.sta := OpenSTA, used by signoff and the tests to read Liberty
 why.iverilog := Icarus Verilog, used by the tests to compile the specify blocks
 why.signoff := the machine's sign-off command
 
 # The steps of `make test` before the sign-off, in this order.
-TEST_STEPS := check-tools venv unit gds tap-corner lef extract lib verilog
+TEST_STEPS := check-tools venv unit gds tap-corner lef pin-access extract lib verilog
 
 MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef docs views extract lib verilog unit signoff test check-tools flexcell-probe tap-corner clean
+.PHONY: all venv gds lef pin-access docs views extract lib verilog unit signoff test check-tools flexcell-probe tap-corner clean
 
 all: venv gds lef extract lib verilog
 
@@ -50,6 +51,11 @@ gds: $(STAMP)
 
 lef: $(STAMP)
 	$(PY) -m ulox.build lef
+
+# Places every row cell at each met1 offset in four orientations and runs OpenROAD's pin_access
+# on the built LEF; fails on any signal pin without an access point.
+pin-access: $(STAMP)
+	$(PY) -m ulox.pin_access
 
 docs: $(STAMP)
 	$(PY) -m ulox.build docs
@@ -119,6 +125,9 @@ check-tools:
 	fi; \
 	if [ ! -d "$(PDK_ROOT)/$(PDK)" ]; then \
 	  echo "check-tools: $(PDK_ROOT)/$(PDK) not found (the sky130A kit; set PDK_ROOT to the folder that holds it)" >&2; fail=1; \
+	fi; \
+	if [ ! -f "$(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl" ]; then \
+	  echo "check-tools: $(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl not found (OpenROAD-flow-scripts, whose tracks the pin-access sweep uses; set FLOW_HOME)" >&2; fail=1; \
 	fi; \
 	if [ $$fail -ne 0 ]; then echo "check-tools: failed; install what is named above" >&2; exit 1; fi; \
 	echo "check-tools: $(words $(TOOLS)) tools on PATH ($(TOOLS)) and $(PDK_ROOT)/$(PDK)"

@@ -56,8 +56,11 @@ def bin_folder(tmp_path: Path, leave_out: set[str]) -> Path:
     return folder
 
 
-def check_tools(path: Path, home: Path, pdk_root: Path | None = None) -> subprocess.CompletedProcess:
+def check_tools(path: Path, home: Path, pdk_root: Path | None = None,
+                flow_home: Path | None = None) -> subprocess.CompletedProcess:
     env = {"PATH": str(path), "HOME": str(home)}
+    if flow_home is not None:
+        env["FLOW_HOME"] = str(flow_home)
     if pdk_root is not None:
         env["PDK_ROOT"] = str(pdk_root)
     elif "PDK_ROOT" in os.environ:
@@ -96,4 +99,15 @@ def test_missing_kit_is_named(tmp_path):
     said = result.stdout + result.stderr
     assert result.returncode != 0, said
     assert f"check-tools: {pdk_root}/sky130A not found" in said, said
+    assert "not found on PATH" not in said, said
+
+
+def test_missing_flow_tracks_are_named(tmp_path):
+    flow_home = tmp_path / "flow"
+    flow_home.mkdir()
+    result = check_tools(bin_folder(tmp_path, set()), tmp_path, flow_home=flow_home)
+    said = result.stdout + result.stderr
+    print(f"checking that an empty FLOW_HOME is named: {said.strip().splitlines()[0]}")
+    assert result.returncode != 0, said
+    assert f"check-tools: {flow_home}/platforms/sky130hd/make_tracks.tcl not found" in said, said
     assert "not found on PATH" not in said, said

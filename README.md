@@ -13,8 +13,8 @@ installs the pinned packages of `pyproject.toml` into it):
     make test     # the tests and the sign-off
 
 `make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `tap-corner`, `lef`,
-`extract`, `lib`, `verilog`, then `signoff run signoff/ulox.toml`, and prints the rows of
-`signoff/pending` after signoff's verdict.
+`pin-access`, `extract`, `lib`, `verilog`, then `signoff run signoff/ulox.toml`, and prints the rows
+of `signoff/pending` after signoff's verdict.
 It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` removes `build/`.
 
 ## Tools
@@ -28,7 +28,9 @@ It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` remo
 - ngspice (signoff's simulations)
 - Yosys and OpenSTA (`sta`) (signoff reads the Liberty files with them, and so do the tests)
 - Icarus Verilog (`iverilog`), which the specify tests compile with
-- OpenROAD (signoff's routed block)
+- OpenROAD (the pin-access sweep, and signoff's routed block)
+- OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), whose sky130hd tracks the
+  pin-access sweep uses
 - the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`; `$PDK` is `sky130A`)
 - `signoff`, the machine's sign-off command
 
@@ -50,6 +52,27 @@ Magic's log reports an error in reading the GDS. `make views` copies the built L
 committed `cells/CELL/CELL.lef` and `lef/ulox_7t.lef`, which signoff's rebuilt check holds equal to
 the built ones. Each cell's schematic (`cells/CELL/CELL.cdl`) is a source file, written apart from
 the layout, and so is the function in its Verilog (`cells/CELL/CELL.v`).
+
+## Pin access
+
+signoff's cell checks never place a cell, so `make pin-access` checks that a router can reach every
+signal pin. For each row cell of `signoff/ulox.toml` it places one instance at each of the 17
+offsets of a 0.46 um site against the 0.34 um met1 tracks, in R0, MX, MY and R180, and runs
+OpenROAD's `pin_access` with the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), the built
+cell and site LEF, and the tracks of `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl`, routing on
+met1 to met5. Each cell runs in its own folder, `build/pin_access/CELL/`, which keeps the DEF, the
+script and OpenROAD's log.
+
+The sweep fails, naming cell, pin, orientation and offset, when a signal pin has no access point.
+It also fails when OpenROAD is missing or stops, when a LEF is missing or garbled or lacks the
+cell, and when OpenROAD prints a line that the sweep cannot read. You can sweep some cells alone:
+
+    .venv/bin/python -m ulox.pin_access ulox_xor2_tg_1 ulox_xnor2_oai_1
+
+The layout generator has a rule of its own for the same fault. Every pin's net must keep an mcon
+landing whose met1 lies at m1.2 or more from other nets' met1: an mcon that the cell already has,
+or one that fits on the net's li1 where an li1 track (x = 0.23 + 0.46 i um) crosses a track that
+the pin spans.
 
 ## Characterisation
 
