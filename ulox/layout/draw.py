@@ -334,6 +334,8 @@ def draw_row_cell(desc: RowCell) -> CellLayout:
     for w in desc.met1:
         _met1(cell, desc, w)
     check_shapes(cell)
+    for p in desc.pins:
+        check_landing(cell, p)
     return cell
 
 
@@ -437,6 +439,43 @@ def _mcon(cell: CellLayout, desc: RowCell, m: Mcon) -> None:
     cell.rect("mcon", m.x - c, m.y - c, m.x + c, m.y + c, m.net)
     cell.rect("li1", m.x - pad, m.y - pad, m.x + pad, m.y + pad, m.net)
     cell.rect("met1", m.x - c - ex, m.y - c - ey, m.x + c + ex, m.y + c + ey, m.net)
+
+
+def landing(x: int, y: int, along: str) -> Rect:
+    """The met1 of an mcon at (x, y), enclosed by m1.5 along `along` and m1.4 across it."""
+    c = r("ct.1") // 2
+    ex, ey = (r("m1.5"), r("m1.4")) if along == "x" else (r("m1.4"), r("m1.5"))
+    return Rect("met1", x - c - ex, y - c - ey, x + c + ex, y + c + ey)
+
+
+def check_landing(cell: CellLayout, p: Pin) -> None:
+    """Refuse a pin whose net keeps no mcon landing: an mcon of the net that the cell has, or one
+    that the router can drop on the net's li1 where an li1 track crosses a track that the pin
+    spans, with its met1 at m1.2 from the met1 of other nets."""
+    if any(s.net == p.net for s in cell.on("mcon")):
+        return
+    space = r("m1.2")
+    c = r("ct.1") // 2
+    own = [s for s in cell.on("li1") if s.net == p.net]
+    others = [s for s in cell.on("met1") if s.net != p.net]
+    nearest = []
+    for k in range(p.first, p.last + 1):
+        y = T.track_y(k)
+        for i in range(cell.width // T.site_width):
+            x = T.pin_x(i)
+            if not _covered(x - c, y - c, x + c, y + c, own):
+                continue
+            for along in ("x", "y"):
+                pad = landing(x, y, along)
+                gaps = [(math.hypot(*_gap(pad, s)), s.net) for s in others]
+                closest = min(gaps, default=(math.inf, None))
+                if closest[0] >= space:
+                    return
+                nearest.append(f"({um(x)}, {um(y)}) along {along}: {closest[1]} "
+                               f"{um(round(closest[0]))} um away")
+    where = "; ".join(nearest) if nearest else "its li1 covers no track crossing"
+    raise LayoutError(f"{cell.name}: pin {p.net} keeps no mcon landing at m1.2 = {um(space)} um "
+                      f"from other nets' met1 on tracks {p.first}..{p.last} ({where})")
 
 
 def _met1(cell: CellLayout, desc: RowCell, w: Met1) -> None:
