@@ -2,8 +2,8 @@ Ulox design review table
 ========================
 
 This table answers every finding of the Ulox design reviews: the first round (D1 to D14), the
-second review of the plan (case 1) and the third round (D15 and D16), followed by one fault that the
-plan's own trial block found. Each row gives the failing case, its severity, the fix or the reason for none,
+second review of the plan (case 1), the third round (D15 and D16) and the fourth round (D17 to D22),
+followed by one fault that the plan's own trial block found. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row that is not built yet names the issue or the step of the
 plan's order of work (Ulox architecture, section 14) that builds it, and the rows of signoff/pending
 that stay open until then.
@@ -237,6 +237,83 @@ four block runs at about 49 min on 2 cores.
        it. ulox_block adds the comparator once ulox_nand2_1 and ulox_nor2_1 exist.
      - Not built yet: the central block (plan step 6). ``brief:block:rtl`` and
        ``brief:block:central`` stay open.
+
+Fourth round
+------------
+
+One reviewer read the specification and the plan once the five central cells were drawn, with the
+block signed off by signoff's kind block for each family. It ran Yosys and ABC on the parity RTL
+with each family's cells, routed ulox_parity on the stock sky130hd platform and ran a whole
+kind-block sign-off of it, tried the lock with added pending rows, and loaded the Liberty files in
+OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D17
+     - After ``synth -flatten`` ulox_parity is 10 $_XNOR_ and 5 $_XOR_ cells. ``abc -liberty``
+       with the aoi or tg family finds no AND2, NAND2 or buffer and fails, and so do the kit's
+       xor2_1, xnor2_1 and inv_1 alone. ORFS always runs ABC.
+     - high: no family block can be synthesised
+     - Each family maps $_XOR_, $_XNOR_ and $_NOT_ onto its cells with a techmap file of the
+       block's, and ORFS takes that netlist through SYNTH_NETLIST_FILES. ABC is tried again once
+       ulox_nand2_1 and ulox_nor2_1 exist.
+     - Not built yet: the family blocks (issue 18). ``brief:block:family_aoi`` and
+       ``brief:block:family_tg`` stay open.
+   * - D18
+     - A kind-block run of ulox_parity with a virtual clock stops in the crossings check with
+       "no clock of the SDC reaches a register". An error fails the run.
+     - high: no block can sign off
+     - The block's crossings item stands in signoff/pending with a reason that starts with
+       'tool:', and a check of the project's own stands in: the final netlist holds no
+       sequential cell. The row blocks a release until signoff serves a combinational block.
+     - Not built yet: the kind-block sign-off (issue 17), under the ``block:*`` row.
+   * - D19
+     - The locked pending list held ``ulox:*`` and ``brief:*`` only, so a row such as
+       ``block-aoi:electrical:port_buffers`` failed the lock, and with it every run.
+     - high: every block run fails the lock
+     - The locked list gains ``block:*``, which the project narrows as it does ``ulox:*``. The
+       block puts ulox_inv_1 at every port, which signoff counts as a port buffer.
+     - The lock part is in place: signoff/block.limits.toml was copied in with the locked list
+       (commit 3cb228d), and ``signoff lock`` gave LOCK PASS. The port inverters come with the
+       central block (issue 16).
+   * - D20
+     - An ODB whose block is ulox_block_all, checked against the top ulox_parity, fails
+       placement, routing, timing, DRC, LVS and power ("the layout is of ulox_block_all, and
+       the design's top is ulox_parity").
+     - high: the library's block fails every layout check
+     - The structural netlist's module takes the RTL top's name (ulox_parity, later
+       ulox_block). ulox_block_all names only its file and run folder.
+     - Not built yet: the central block (issue 16), ``ulox:routed:run`` and
+       ``brief:block:central``.
+   * - D21
+     - OpenSTA with lib/ulox__tt_027C_1v80.lib alone stops with "Error 453:
+       'sky130_fd_sc_hd__buf_4' not found". A Ulox driver fails the kit variant in the same way.
+     - high: no variant can be timed
+     - The locked driver is the kit's sky130_fd_sc_hd__buf_2, and each Ulox variant loads the
+       kit's Liberty of the same corner as extra_lib.
+     - In part: signoff/block.limits.toml names sky130_fd_sc_hd__buf_2 (commit 3cb228d). The
+       extra_lib entries come with signoff/block.toml (issue 17).
+   * - D22
+     - Placed at all 17 met1 offsets in four orientations, ulox_xnor2_oai_1's Y and
+       ulox_xor2_tg_1's B have no access point (DRT-0073) in any. Every on-grid mcon landing on
+       them lies within m1.2 of the cells' own met1. signoff's cell checks never place a cell,
+       so all five cells passed them.
+     - high: every block that uses either cell stops at pin access
+     - Both cells are redrawn with reachable pins. ``make pin-access`` places every row cell at
+       each met1 offset in four orientations and runs OpenROAD's pin_access, and ``make test``
+       runs it after ``lef``. The generator refuses a pin whose net keeps no mcon landing at
+       m1.2 from other nets' met1.
+     - ``make pin-access`` (ulox/pin_access.py), with tests/test_pin_access.py on the LEF of
+       both cells as committed at a50fb1b, which must fail on Y and on B. The generator's rule
+       is tested in tests/test_pin_landing.py, on a probe just inside and just past m1.2 and on
+       both descriptions as they were at a50fb1b. REDRAW_RESULT
 
 Tap implants at the rails
 -------------------------

@@ -20,9 +20,11 @@ CASES = Path(__file__).resolve().parent / "cases" / "pin_landing"
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 
 
-def probe(wire_x: int, mcons=()) -> RowCell:
+def probe(wire_x: int, mcons=(), reverse=False) -> RowCell:
     """An inverter in 4 sites with pin A on x = 1150 (site 2), tracks 1 and 2, and a met1 of Y that
-    leaves Y's drain strap at 690 on track 5 and runs down at `wire_x` to track 1."""
+    leaves Y's drain strap at 690 on track 5 and runs down at `wire_x` to track 1. `reverse`
+    draws the down wire before the track 5 wire."""
+    met1 = [Met1("Y", 690, 1870, wire_x, 1870), Met1("Y", wire_x, 510, wire_x, 1870)]
     return RowCell(
         "probe_landing", 4,
         [Contact(260, "VGND", "VPWR"), Gate(475, "A", 1140), Contact(690, "Y", "Y")],
@@ -30,24 +32,26 @@ def probe(wire_x: int, mcons=()) -> RowCell:
                 Strap("Y", 690, "n", "p")],
         pins=[Pin("A", site=2, first=1, last=2), Pin("Y", site=1, direction="output")],
         ports=PORTS,
-        met1=[Met1("Y", 690, 1870, wire_x, 1870), Met1("Y", wire_x, 510, wire_x, 1870)],
+        met1=met1[::-1] if reverse else met1,
         mcons=[Mcon("Y", 690, 1870), *mcons])
 
 
 # The wire's left edge at wire_x - 70 against the landing's right edge at 1150 + 115
+# The track 5 wire lies far from the landings, so the near wire must decide in either order.
+@pytest.mark.parametrize("reverse", [False, True])
 @pytest.mark.parametrize("wire_x, ok", [
     (1475, True),   # 1405 - 1265 = 140, m1.2
     (1470, False),  # 135
 ])
-def test_landing_beside_met1_of_another_net(wire_x, ok):
+def test_landing_beside_met1_of_another_net(wire_x, ok, reverse):
     gap = wire_x - 70 - 1265
-    print(f"checking pin A with Y's met1 {gap} nm from its best landing: "
-          f"{'drawn' if ok else 'refused'}")
+    print(f"checking pin A with Y's met1 {gap} nm from its best landing, down wire drawn "
+          f"{'first' if reverse else 'last'}: {'drawn' if ok else 'refused'}")
     if ok:
-        draw(probe(wire_x))
+        draw(probe(wire_x, reverse=reverse))
     else:
         with pytest.raises(LayoutError, match=r"pin A keeps no mcon landing .* Y 0\.135 um away"):
-            draw(probe(wire_x))
+            draw(probe(wire_x, reverse=reverse))
 
 
 def test_own_mcon_is_a_landing():
