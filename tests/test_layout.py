@@ -3,7 +3,8 @@
 Numbers are typed from the specification and the kit, never read from the template: the site
 (0.46 um), the tracks (y = 0.17 + 0.34 k um), the kit's rules in nm as its DRC manual gives them
 (x.1b 5, difftap.3 270, poly.1a 150, poly.2 210, licon.1 170, licon.5a 40, licon.7 120,
-licon.8 50, licon.8a 80, licon.11 55, licon.14 190, li.1 170, li.3 170, li.5 80, ct.1 170, m1.1 140),
+licon.8 50, licon.8a 80, licon.11 55, licon.14 190, li.1 170, li.3 170, li.5 80, ct.1 170, m1.1 140,
+m1.2 140, m1.4 30, m1.5 60),
 and the GDS numbers of the kit's KLayout layer properties.
 """
 from __future__ import annotations
@@ -32,6 +33,8 @@ ROW_NM = 2380
 TRACK_Y_NM = {k: 170 + 340 * k for k in range(7)}
 PIN_TRACKS = range(1, 6)
 MCON_HALF_NM = 85           # ct.1 = 0.17 um
+M1_SPACE_NM = 140           # m1.2
+M1_MCON_ENCLOSURE_NM = (30, 60)     # m1.4 on two opposite sides, m1.5 on the other two
 WIDTH_NM = {"ulox_inv_1": 3 * SITE_NM, "ulox_tap": SITE_NM, "ulox_xor2_tg_1": 9 * SITE_NM,
             "ulox_xor2_aoi_1": 7 * SITE_NM, "ulox_xnor2_oai_1": 7 * SITE_NM}
 
@@ -399,6 +402,39 @@ def test_pin_stripes_on_the_template(cells, name):
         labels = [l for l in cell.labels if l.layer == "li1.pin"
                   and s.x0 <= l.x <= s.x1 and s.y0 <= l.y <= s.y1]
         assert len(labels) == 1
+
+
+def landings(cell: CellLayout, stripe) -> list[tuple[int, str]]:
+    """The tracks of a pin stripe where an mcon at the stripe's centre x, with its met1 pad either
+    way round, keeps m1.2 from the met1 of every other net; as (track, long side)."""
+    xc = (stripe.x0 + stripe.x1) // 2
+    others = [m for m in cell.on("met1") if m.net != stripe.net]
+    found = []
+    for k in PIN_TRACKS:
+        y = TRACK_Y_NM[k]
+        if not (stripe.y0 <= y - MCON_HALF_NM and y + MCON_HALF_NM <= stripe.y1):
+            continue
+        narrow, wide = M1_MCON_ENCLOSURE_NM
+        for along, (ex, ey) in (("x", (wide, narrow)), ("y", (narrow, wide))):
+            x0, x1 = xc - MCON_HALF_NM - ex, xc + MCON_HALF_NM + ex
+            y0, y1 = y - MCON_HALF_NM - ey, y + MCON_HALF_NM + ey
+            gaps = [(max(0, m.x0 - x1, x0 - m.x1), max(0, m.y0 - y1, y0 - m.y1)) for m in others]
+            if all(dx * dx + dy * dy >= M1_SPACE_NM ** 2 for dx, dy in gaps):
+                found.append((k, along))
+    return found
+
+
+def test_xor2_tg_pins_keep_an_mcon_landing(cells):
+    """Each pin of ulox_xor2_tg_1 keeps at least one track where a router's mcon lands clear of
+    other nets' met1: B on track 3 below BN's met1, A and Y on track 2 above AN's."""
+    cell = cells["ulox_xor2_tg_1"]
+    stripes = pin_stripes(cell)
+    assert sorted(s.net for s in stripes) == ["A", "B", "Y"]
+    for s in stripes:
+        found = landings(cell, s)
+        print(f"pin {s.net}: landings {found}")
+        assert found, f"pin {s.net} has no mcon landing clear of other nets' met1"
+    assert (3, "x") in landings(cell, next(s for s in stripes if s.net == "B"))
 
 
 def test_supply_labels(cells):

@@ -18,10 +18,10 @@ module ulox_xor2_tg_1 (
   // Delays (ns) are cell_rise and cell_fall at index_1 entry 3 (input slew 0.05313 ns)
   // and index_2 entry 4 (load 0.0064 pF), counted from 1
   specify
-    if (B == 1'b0) (A +=> Y) = (0.115218, 0.108081);
-    if (B == 1'b1) (A -=> Y) = (0.109201, 0.0838813);
-    if (A == 1'b0) (B +=> Y) = (0.174132, 0.171545);
-    if (A == 1'b1) (B -=> Y) = (0.152022, 0.126687);
+    if (B == 1'b0) (A +=> Y) = (0.115176, 0.108062);
+    if (B == 1'b1) (A -=> Y) = (0.109154, 0.0837962);
+    if (A == 1'b0) (B +=> Y) = (0.174845, 0.172362);
+    if (A == 1'b1) (B -=> Y) = (0.152538, 0.1271);
   endspecify
   // End of the generated specify block
 endmodule

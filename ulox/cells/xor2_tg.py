@@ -47,10 +47,13 @@ def description() -> RowCell:
         Strap("Y", 2445, "n", "p"),
     ]
 
-    # Long nets run in met1: AN on track 1, A on track 2, BN on track 4, BT on track 5
+    # Long nets run in met1: AN on track 1, A on track 2, BN on track 4, BT on track 5.
+    # BN's mcon at 1.49 um sits on track 5 and A's right-hand mcon on pin A's x, so that their met1
+    # pads keep m1.2 from a router's mcon on pin B's track 3 and on pin Y's track 2.
     met1 = [
         Met1("AN", 260, track(1), 2955, track(1)),
-        Met1("A", 680, track(2), 2105, track(2)),
+        Met1("A", 680, track(2), 2070, track(2)),
+        Met1("BN", 1490, track(4), 1490, track(5)),
         Met1("BN", 1490, track(4), 3735, track(4)),
         Met1("BN", 3735, 1010, 3735, track(4)),
         Met1("BT", 2010, track(5), 3395, track(5)),
@@ -59,8 +62,8 @@ def description() -> RowCell:
         Mcon("AN", 260, track(1)),
         Mcon("AN", 2955, track(1)),
         Mcon("A", 680, track(2)),
-        Mcon("A", 2105, track(2)),
-        Mcon("BN", 1490, track(4)),
+        Mcon("A", 2070, track(2)),
+        Mcon("BN", 1490, track(5)),
         Mcon("BN", 2875, track(4)),
         Mcon("BN", 3735, 1010, along="y"),
         Mcon("BT", 2010, track(5)),
