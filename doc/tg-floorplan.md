@@ -189,6 +189,13 @@ stripe, and pin Y spans tracks 1 and 2 only, clear of the BN contact at 2.875 um
 0.60 um pad moves to 0.68 um to keep m1.2 from AN's mcon at 0.26 um. It passes signoff's drc, lvs,
 lef and abutment checks (`signoff run signoff/ulox.toml` at commit affb2ec).
 
+Until commit f87fbb8 the cell left pin B without a landing. The met1 pad of BN's mcon at (1.49,
+1.53) um came within 0.11 um of an mcon on B's track 3, and A's met1 covers track 2, so OpenROAD's
+`pin_access` found no access point on B in any orientation. Pin Y's track-2 landing also lay 0.135
+um from the met1 pad of A's mcon at 2.105 um. Since then BN's mcon at 1.49 um sits on track 5, with
+met1 down to BN's track-4 wire, and A's right-hand mcon sits at 2.07 um, on pin A. Every pin then
+keeps a landing 0.155 um from the nearest met1 of another net: B on track 3 and A and Y on track 2.
+
 The routing needed three things that the search and the generator did not allow before this cell.
 
 - The AN pad sits right of its gate (0.21 um in the table, 0.295 um as drawn), past the 0.12 um

@@ -9,14 +9,24 @@ pass BT while A is 0 and BN while A is 1. Both inputs drive gates only. The cell
 
 | port | direction | pin |
 |---|---|---|
-| A | input | li1 stripe on x = 2.07 um, tracks 1 and 2, joined to A's met1 on track 2 |
-| B | input | li1 stripe on x = 1.15 um, tracks 2 and 3 |
-| Y | output | li1 stripe on x = 2.53 um, tracks 1 and 2 |
+| A | input | li1 stripe on x = 2.07 um, tracks 1 and 2, joined to A's met1 on track 2, landing on track 2 |
+| B | input | li1 stripe on x = 1.15 um, tracks 2 and 3, landing on track 3 |
+| Y | output | li1 stripe on x = 2.53 um, tracks 1 and 2, landing on track 2 |
 | VGND, VPWR | supply | met1 rails |
 | VNB, VPB | body | substrate and nwell, tied in ulox_tap |
 
 Magic's LEF gives each pin all of its net's li1 and met1, so pin A's port holds A's met1 wire on
-track 2, where the router can reach it. Track 1 over pin A carries AN's met1.
+track 2, where the router can reach it. Track 1 over pin A and pin Y carries AN's met1, and track 2
+over pin B carries A's.
+
+A landing is an mcon at the pin's x on a track, with its met1 pad (m1.4 and m1.5, either way
+round), at m1.2 or more from every met1 of another net. Every pin keeps one with the pad long in x:
+B on track 3, 0.155 um above A's met1, and A and Y on track 2, 0.155 um above AN's. For these
+landings BN's mcon on its strap at 1.49 um sits on track 5, with a met1 drop to BN's track-4 wire,
+and A's mcon on its right pad sits at x = 2.07 um. `tests/test_layout.py` checks the three
+landings. OpenROAD's `pin_access`, with one instance at each of the 17 met1 offsets of the site in
+R0, MY, MX and R180, finds at least one access point on every pin of every instance with the LEF
+of commit f87fbb8.
 
 ## Schematic
 
@@ -47,28 +57,30 @@ transmission gates, so that each row is a chain of shared sources and drains (x 
 | poly pads | A 0.60, B 1.15, A 2.105, AN 2.955, BN 3.735 |
 
 AN, BN, BT and Y cross between the rows as li1 straps. AN runs in met1 on track 1, A on track 2,
-BN on track 4 and BT on track 5. `doc/tg-floorplan.md` gives the search that found the column
-order, and why the 7-site plans (3.19 um before wiring) do not wire.
+BN on track 4 and BT on track 5. BN's met1 reaches its strap at 1.49 um through an mcon on track
+5, which keeps pin B's track-3 landing free, and its p contact at 2.875 um through one on track 4.
+`doc/tg-floorplan.md` gives the search that found the column order, and why the 7-site plans
+(3.19 um before wiring) do not wire.
 
 ## Delays
 
 The delays below are OpenSTA's `report_dcalc` of the committed `lib/ulox__tt_027C_1v80.lib` and
-`lib/ulox__ss_100C_1v60.lib` at commit affb2ec, with a 0.05 ns input transition and a 10 fF load.
+`lib/ulox__ss_100C_1v60.lib` at commit f87fbb8, with a 0.05 ns input transition and a 10 fF load.
 The kit's sky130_fd_sc_hd__xor2_1 is read the same way from its own Liberty (tt at 25 C, ss at
 100 C and 1.60 V). All delays are in ps.
 
 | arc | side state | sense | tt 27 C | ss 100 C | kit xor2_1 tt | kit xor2_1 ss |
 |---|---|---|---|---|---|---|
-| A rise to Y rise | B = 0 | positive | 146.4 | 213.4 | 226.9 | 377.6 |
-| A fall to Y fall | B = 0 | positive | 129.7 | 198.9 | 186.6 | 339.8 |
-| A rise to Y fall | B = 1 | negative | 109.1 | 182.9 | 95.8 | 197.3 |
-| A fall to Y rise | B = 1 | negative | 143.1 | 195.9 | 241.4 | 390.3 |
-| B rise to Y rise | A = 0 | positive | 206.3 | 306.7 | 233.7 | 392.5 |
-| B fall to Y fall | A = 0 | positive | 196.1 | 310.7 | 168.3 | 312.5 |
-| B rise to Y fall | A = 1 | negative | 152.1 | 254.6 | 91.8 | 188.7 |
-| B fall to Y rise | A = 1 | negative | 185.0 | 255.9 | 223.6 | 359.1 |
-| worst | | | 206.3 | 310.7 | 241.4 | 392.5 |
+| A rise to Y rise | B = 0 | positive | 146.4 | 213.3 | 226.9 | 377.6 |
+| A fall to Y fall | B = 0 | positive | 129.7 | 198.8 | 186.6 | 339.8 |
+| A rise to Y fall | B = 1 | negative | 109.1 | 182.7 | 95.8 | 197.3 |
+| A fall to Y rise | B = 1 | negative | 143.0 | 195.8 | 241.4 | 390.3 |
+| B rise to Y rise | A = 0 | positive | 207.0 | 307.9 | 233.7 | 392.5 |
+| B fall to Y fall | A = 0 | positive | 197.0 | 312.0 | 168.3 | 312.5 |
+| B rise to Y fall | A = 1 | negative | 152.6 | 255.4 | 91.8 | 188.7 |
+| B fall to Y rise | A = 1 | negative | 185.5 | 256.7 | 223.6 | 359.1 |
+| worst | | | 207.0 | 312.0 | 241.4 | 392.5 |
 
-The worst arc of ulox_xor2_tg_1 is 0.85 of the kit's at tt and 0.79 at ss. The A arcs, which pass
+The worst arc of ulox_xor2_tg_1 is 0.86 of the kit's at tt and 0.79 at ss. The A arcs, which pass
 through one inverter at most, are the faster: their worst is 146.4 ps at tt, 0.61 of the kit's
 worst. The B arcs pass through two inverters before a transmission gate.
