@@ -3,7 +3,8 @@
 Numbers are typed from the specification and the kit, never read from the template: the site
 (0.46 um), the tracks (y = 0.17 + 0.34 k um), the kit's rules in nm as its DRC manual gives them
 (x.1b 5, difftap.3 270, poly.1a 150, poly.2 210, licon.1 170, licon.5a 40, licon.7 120,
-licon.8 50, licon.8a 80, licon.11 55, licon.14 190, li.1 170, li.3 170, li.5 80, ct.1 170, m1.1 140),
+licon.8 50, licon.8a 80, licon.11 55, licon.14 190, li.1 170, li.3 170, li.5 80, ct.1 170, m1.1 140,
+m1.2 140, m1.4 30, m1.5 60),
 and the GDS numbers of the kit's KLayout layer properties.
 """
 from __future__ import annotations
@@ -32,6 +33,7 @@ ROW_NM = 2380
 TRACK_Y_NM = {k: 170 + 340 * k for k in range(7)}
 PIN_TRACKS = range(1, 6)
 MCON_HALF_NM = 85           # ct.1 = 0.17 um
+M1_2_NM, M1_4_NM, M1_5_NM = 140, 30, 60
 WIDTH_NM = {"ulox_inv_1": 3 * SITE_NM, "ulox_tap": SITE_NM, "ulox_xor2_tg_1": 9 * SITE_NM,
             "ulox_xor2_aoi_1": 7 * SITE_NM, "ulox_xnor2_oai_1": 7 * SITE_NM}
 
@@ -399,6 +401,30 @@ def test_pin_stripes_on_the_template(cells, name):
         labels = [l for l in cell.labels if l.layer == "li1.pin"
                   and s.x0 <= l.x <= s.x1 and s.y0 <= l.y <= s.y1]
         assert len(labels) == 1
+
+
+def test_xnor2_oai_pins_keep_a_landing(cells):
+    """Each pin of ulox_xnor2_oai_1 keeps, on a track its stripe spans, an mcon landing whose met1
+    pad (m1.5 along one axis, m1.4 along the other) keeps m1.2 in x or in y from every met1 of
+    another net."""
+    cell = cells["ulox_xnor2_oai_1"]
+    met1 = cell.on("met1")
+    found = {}
+    for s in pin_stripes(cell):
+        net = s.net
+        xc = (s.x0 + s.x1) // 2
+        for k in PIN_TRACKS:
+            y = TRACK_Y_NM[k]
+            if not (s.y0 <= y - MCON_HALF_NM and y + MCON_HALF_NM <= s.y1):
+                continue
+            for ex, ey in ((M1_5_NM, M1_4_NM), (M1_4_NM, M1_5_NM)):
+                pad = (xc - MCON_HALF_NM - ex, y - MCON_HALF_NM - ey,
+                       xc + MCON_HALF_NM + ex, y + MCON_HALF_NM + ey)
+                if all(max(m.x0 - pad[2], pad[0] - m.x1, m.y0 - pad[3], pad[1] - m.y1) >= M1_2_NM
+                       for m in met1 if m.net != net):
+                    found.setdefault(net, []).append(k)
+    print("landing tracks:", {net: sorted(set(ks)) for net, ks in found.items()})
+    assert sorted(found) == ["A", "B", "Y"]
 
 
 def test_supply_labels(cells):

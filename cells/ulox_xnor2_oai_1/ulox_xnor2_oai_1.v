@@ -18,10 +18,10 @@ module ulox_xnor2_oai_1 (
   // Delays (ns) are cell_rise and cell_fall at index_1 entry 3 (input slew 0.05313 ns)
   // and index_2 entry 4 (load 0.0064 pF), counted from 1
   specify
-    if (B == 1'b1) (A +=> Y) = (0.146357, 0.148252);
-    if (B == 1'b0) (A -=> Y) = (0.14599, 0.113594);
-    if (A == 1'b1) (B +=> Y) = (0.150974, 0.155452);
-    if (A == 1'b0) (B -=> Y) = (0.13256, 0.0998646);
+    if (B == 1'b1) (A +=> Y) = (0.143431, 0.146582);
+    if (B == 1'b0) (A -=> Y) = (0.15216, 0.11834);
+    if (A == 1'b1) (B +=> Y) = (0.149355, 0.154799);
+    if (A == 1'b0) (B -=> Y) = (0.135299, 0.101787);
   endspecify
   // End of the generated specify block
 endmodule
