@@ -313,7 +313,10 @@ OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
      - ``make pin-access`` (ulox/pin_access.py), with tests/test_pin_access.py on the LEF of
        both cells as committed at a50fb1b, which must fail on Y and on B. The generator's rule
        is tested in tests/test_pin_landing.py, on a probe just inside and just past m1.2 and on
-       both descriptions as they were at a50fb1b. REDRAW_RESULT
+       both descriptions as they were at a50fb1b. ulox_xnor2_oai_1 was rewired in 7 sites
+       (commit 7f68414) and ulox_xor2_tg_1 in 9 (commit f87fbb8), their widths before. In
+       ``make test`` at commit b2aa10f the sweep reached every signal pin of the four row cells
+       in 3 s, and signoff's cell checks, rebuilt and faults passed.
 
 Tap implants at the rails
 -------------------------

@@ -17,8 +17,8 @@ um, 7.6636 um2), the library's goal for a drive-1 XNOR2.
 Magic's LEF gives each pin all of its net's li1 and met1, so every signal pin holds met1 that a
 router reaches directly. Each pin stripe also keeps a landing on one or more of its own tracks: an
 mcon at (stripe x, track y) whose met1 pad (m1.5 along one axis and m1.4 along the other, either
-way round) lies m1.2 or more from every met1 of another net, measured in x or in y alone.
-`test_xnor2_oai_pins_keep_a_landing` in `tests/test_layout.py` checks this.
+way round) lies m1.2 or more from every met1 of another net, measured in x or in y alone and also
+across corners. The generator's landing rule asks for one such landing for each pin's net.
 
 | pin | tracks with a landing | nearest met1 of another net |
 |---|---|---|
@@ -26,10 +26,9 @@ way round) lies m1.2 or more from every met1 of another net, measured in x or in
 | B | 3, on B's met1 | Y's mcon at x = 1.64 um on track 4, 0.14 um in x |
 | Y | 2 and 3, and 4 on Y's met1 | A's pad mcon at x = 2.93 um, 0.14 um in x |
 
-OpenROAD's `pin_access` finds an access point for A, B and Y in each of 68 instances of the LEF
-of commit 7f68414 (one at each of the 17 met1 offsets in R0, MY, MX and R180, placed by the team's
-pin-access sweep, which is not in the repository yet). The LEF before it gave "No access point"
-for Y in every orientation, because every landing on Y's stripe lay within m1.2 of A's met1 at x
+OpenROAD's `pin_access` finds an access point for A, B and Y in each of the 68 instances of
+`make pin-access` (one at each of the 17 met1 offsets in R0, MX, MY and R180), on the LEF of commit
+7f68414. The LEF before it gave "No access point" for Y in every orientation, because every landing on Y's stripe lay within m1.2 of A's met1 at x
 = 2.87 um, of the A and B bars on tracks 5 and 4, or of Q's met1 on track 1. Pin A, at x = 0.69
 um under M's met1, kept no landing of its own and was reached only on A's met1.
 

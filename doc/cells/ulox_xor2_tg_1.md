@@ -23,10 +23,10 @@ A landing is an mcon at the pin's x on a track, with its met1 pad (m1.4 and m1.5
 round), at m1.2 or more from every met1 of another net. Every pin keeps one with the pad long in x:
 B on track 3, 0.155 um above A's met1, and A and Y on track 2, 0.155 um above AN's. For these
 landings BN's mcon on its strap at 1.49 um sits on track 5, with a met1 drop to BN's track-4 wire,
-and A's mcon on its right pad sits at x = 2.07 um. `tests/test_layout.py` checks the three
-landings. OpenROAD's `pin_access`, with one instance at each of the 17 met1 offsets of the site in
-R0, MY, MX and R180, finds at least one access point on every pin of every instance with the LEF
-of commit f87fbb8.
+and A's mcon on its right pad sits at x = 2.07 um. The generator's landing rule holds for all
+three pins. In `make pin-access`, OpenROAD's `pin_access` finds at least one access point on every
+pin of each of the 68 instances (one at each of the 17 met1 offsets of the site in R0, MX, MY and
+R180) with the LEF of commit f87fbb8.
 
 ## Schematic
 
