@@ -17,8 +17,10 @@ from ulox import tech
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pin_access"
 SITE = CASES / "ulox_7t.lef"
-TECH_LEF = tech.pdk_path() / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
-TRACKS = Path(os.environ.get("FLOW_HOME", pa.FLOW_HOME_DEFAULT)) / "platforms" / "sky130hd" / "make_tracks.tcl"
+TECH_LEF = (tech.pdk_path() / "libs.ref" / "sky130_fd_sc_hd" / "techlef" /
+            "sky130_fd_sc_hd__nom.tlef")
+TRACKS = (Path(os.environ.get("FLOW_HOME", pa.FLOW_HOME_DEFAULT)) / "platforms" / "sky130hd" /
+          "make_tracks.tcl")
 ALL = {"R0", "MX", "MY", "R180"}
 
 
@@ -122,8 +124,8 @@ def test_every_offset_once(sites):
 
 
 def test_offset_by_hand():
-    print("checking two offsets by hand: at x = 0 the first met1 track (0.17 + 0.34 k) is at "
-          "0.17 um, at x = 1.84 um it is at 1.87 um, 0.03 um in")
+    print("checking two offsets against the tracks at 0.17 + 0.34 k um: at x = 0 the first one "
+          "inside is at 0.17 um, at x = 1.84 um it is at 1.87 um, 0.03 um in")
     macro = pa.Macro("ulox_inv_1", 1380, 2380, ("A", "Y"))
     instances = [i for i in pa.placements(macro, 460, 2380, 170, 340) if i.orientation == "R0"]
     assert (instances[0].x, instances[0].offset) == (0, 170)
