@@ -6,21 +6,17 @@ pins all had one.
 """
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import pytest
 
 from ulox import pin_access as pa
-from ulox import tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pin_access"
 SITE = CASES / "ulox_7t.lef"
-TECH_LEF = (tech.pdk_path() / "libs.ref" / "sky130_fd_sc_hd" / "techlef" /
-            "sky130_fd_sc_hd__nom.tlef")
-TRACKS = (Path(os.environ.get("FLOW_HOME", pa.FLOW_HOME_DEFAULT)) / "platforms" / "sky130hd" /
-          "make_tracks.tcl")
+TECH_LEF = pa.kit_tech_lef()
+TRACKS = pa.platform_tracks()
 ALL = {"R0", "MX", "MY", "R180"}
 
 

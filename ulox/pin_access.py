@@ -26,6 +26,15 @@ FLOW_HOME_DEFAULT = "/opt/orfs/flow"
 ORIENTATIONS = (("R0", "N", "N"), ("MX", "FS", "FS"), ("MY", "FN", "N"), ("R180", "S", "FS"))
 
 
+def kit_tech_lef() -> Path:
+    return tech.pdk_path() / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+
+
+def platform_tracks() -> Path:
+    flow_home = Path(os.environ.get("FLOW_HOME", FLOW_HOME_DEFAULT))
+    return flow_home / "platforms" / "sky130hd" / "make_tracks.tcl"
+
+
 class SweepError(Exception):
     """An input or a run that the sweep cannot judge."""
 
@@ -366,16 +375,13 @@ def report(result: Result) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    flow_home = Path(os.environ.get("FLOW_HOME", FLOW_HOME_DEFAULT))
     ap = argparse.ArgumentParser(prog="python -m ulox.pin_access")
     ap.add_argument("cells", nargs="*", help="cells to sweep (default: the row cells of "
                     "signoff/ulox.toml)")
     ap.add_argument("--lef-dir", type=Path, default=BUILD / "lef")
     ap.add_argument("--site-lef", type=Path, default=BUILD / "lef" / "site" / "ulox_7t.lef")
-    ap.add_argument("--tech-lef", type=Path, default=tech.pdk_path() / "libs.ref" /
-                    "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef")
-    ap.add_argument("--tracks", type=Path, default=flow_home / "platforms" / "sky130hd" /
-                    "make_tracks.tcl")
+    ap.add_argument("--tech-lef", type=Path, default=kit_tech_lef())
+    ap.add_argument("--tracks", type=Path, default=platform_tracks())
     ap.add_argument("--out", type=Path, default=BUILD / "pin_access")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = ap.parse_args(argv)
