@@ -426,23 +426,20 @@ def _wire(cell: CellLayout, desc: RowCell, w: Wire, tracks) -> None:
 
 
 def _mcon(cell: CellLayout, desc: RowCell, m: Mcon) -> None:
-    # The kit asks m1.5 on two opposite sides (one direction) and m1.4 on the other two.
-    if m.along == "x":
-        ex, ey = r("m1.5"), r("m1.4")
-    elif m.along == "y":
-        ex, ey = r("m1.4"), r("m1.5")
-    else:
+    if m.along not in ("x", "y"):
         raise LayoutError(f"{desc.name}: mcon {m.net} at ({um(m.x)}, {um(m.y)}) um is along "
                           f"{m.along!r}; an mcon's met1 is along 'x' or 'y'")
     c = r("ct.1") // 2
     pad = max(r("li.1"), r("ct.1")) // 2
     cell.rect("mcon", m.x - c, m.y - c, m.x + c, m.y + c, m.net)
     cell.rect("li1", m.x - pad, m.y - pad, m.x + pad, m.y + pad, m.net)
-    cell.rect("met1", m.x - c - ex, m.y - c - ey, m.x + c + ex, m.y + c + ey, m.net)
+    met1 = landing(m.x, m.y, m.along)
+    cell.rect("met1", met1.x0, met1.y0, met1.x1, met1.y1, m.net)
 
 
 def landing(x: int, y: int, along: str) -> Rect:
-    """The met1 of an mcon at (x, y), enclosed by m1.5 along `along` and m1.4 across it."""
+    """The met1 of an mcon at (x, y), enclosed by m1.5 along `along` and m1.4 across it. The kit
+    asks m1.5 on two opposite sides and m1.4 on the other two."""
     c = r("ct.1") // 2
     ex, ey = (r("m1.5"), r("m1.4")) if along == "x" else (r("m1.4"), r("m1.5"))
     return Rect("met1", x - c - ex, y - c - ey, x + c + ex, y + c + ey)
