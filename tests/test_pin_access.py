@@ -232,3 +232,11 @@ def test_exit_status_fails():
     print("checking that a clean log with exit status 1 fails")
     result = judged(CLEAN_HEAD + points() + "ULOX_END\n", status=1)
     assert result.problems == ["OpenROAD exited with status 1"]
+
+
+def test_config_without_cells_fails(tmp_path):
+    print("checking that a configuration with no [library] cells fails")
+    config = tmp_path / "ulox.toml"
+    config.write_text('[library]\ntap = "ulox_tap"\n')
+    with pytest.raises(pa.SweepError, match="no \\[library\\] cells"):
+        pa.row_cells(config)

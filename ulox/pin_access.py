@@ -352,11 +352,13 @@ def sweep_cell(cell: str, lef: Path, site_lef: Path, folder: Path, *, tech_lef: 
 
 def row_cells(config: Path = CONFIG) -> list[str]:
     """The library's cells less its well tap, which has no signal pin."""
-    library = tomllib.loads(Path(config).read_text()).get("library", {})
-    cells = library.get("cells", [])
-    if not cells:
-        raise SweepError(f"{config}: no [library] cells")
-    return [cell for cell in cells if cell != library.get("tap")]
+    from ulox.char.library import library_cells
+    try:
+        cells = library_cells(config)
+    except ValueError as error:
+        raise SweepError(str(error)) from None
+    tap = tomllib.loads(Path(config).read_text()).get("library", {}).get("tap")
+    return [cell for cell in cells if cell != tap]
 
 
 def report(result: Result) -> list[str]:
