@@ -250,6 +250,46 @@ def test_no_licon_fits_a_narrow_nfet(monkeypatch):
         draw(inverter())
 
 
+def wide_nfet_template():
+    """A stand-in template whose n-diffusion runs from 235 to 915 nm (Wn = 680 nm). nsd.2 = 200
+    moves only the implants, so that the n-tap still fits above the wider n row."""
+    return derive(lambda name: 200 if name == "nsd.2" else tech.rule(name), wn_nm=680)
+
+
+def test_straps_and_pins_cover_the_licons_drawn_on_a_wide_nfet(monkeypatch):
+    # Wn = 680 nm less licon.7 (120) at both ends leaves 440 nm: one licon, since two take
+    # 170 + 170 + 170 = 510. Centred, it runs from (235 + 915 - 170) / 2 = 490 to 660 nm. A stack
+    # worked out again with a smaller enclosure would hold two licons here.
+    monkeypatch.setattr(draw_module, "T", wide_nfet_template())
+    cell = draw(inverter())
+    licons = [s for s in cell.on("licon1") if 235 <= s.y0 and s.y1 <= 915]
+    print(f"n-row licons on Wn = 680 nm: {[box(s) for s in licons]}")
+    assert sorted((s.x0 + s.x1) // 2 for s in licons) == [SOURCE_X, DRAIN_X]
+    assert all((s.y0, s.y1) == (490, 660) for s in licons)
+
+    # Check that each diffusion licon lies under li1 of its net, li.5 (80) past it along y
+    rows = [(235, 915), (1510, 2145)]
+    for licon in cell.on("licon1"):
+        if not any(y0 <= licon.y0 and licon.y1 <= y1 for y0, y1 in rows):
+            continue
+        covering = [s for s in cell.on("li1") if s.net == licon.net and s.x0 <= licon.x0
+                    and licon.x1 <= s.x1 and s.y0 <= licon.y0 - 80 and licon.y1 + 80 <= s.y1]
+        print(f"licon of {licon.net} at {box(licon)}: {len(covering)} li1 shapes cover it")
+        assert covering
+
+    # Check that every li1 end on a diffusion row sits li.5 past a drawn licon of its column
+    for s in cell.on("li1"):
+        x = (s.x0 + s.x1) // 2
+        if x not in (SOURCE_X, DRAIN_X):
+            continue
+        cuts = [c for c in cell.on("licon1") if c.net == s.net and (c.x0 + c.x1) // 2 == x]
+        for end, sign in ((s.y0, 1), (s.y1, -1)):
+            if any(y0 <= end <= y1 for y0, y1 in rows):
+                reached = end + sign * 80
+                print(f"li1 of {s.net} at x = {x} ends at {end}; licon edge wanted at {reached}")
+                assert reached in [c.y0 if sign > 0 else c.y1 for c in cuts]
+
+
 @pytest.mark.parametrize("strap", [Strap("Y", DRAIN_X + 5, "n", "p"),
                                    Strap("Y", DRAIN_X, "n", "vdd")])
 def test_strap_to_a_level_without_licon(strap):

@@ -24,12 +24,20 @@ def r(name: str) -> int:
 
 @dataclass(frozen=True)
 class LiconGroup:
-    """The licons of one net at one level of a column: a diffusion stack or a poly licon."""
+    """The licons of one net at one level of a column: a diffusion stack or a poly licon. `cuts`
+    holds each licon's (bottom, top), lowest first; the drawing and the li1 both read them."""
     level: str
     x: int
-    bottom: int
-    top: int
+    cuts: tuple[tuple[int, int], ...]
     net: str
+
+    @property
+    def bottom(self) -> int:
+        return self.cuts[0][0]
+
+    @property
+    def top(self) -> int:
+        return self.cuts[-1][1]
 
 
 def _licon_stack(y0: int, y1: int, enclosure: int) -> list[tuple[int, int]]:
@@ -196,24 +204,29 @@ def _strips(desc: RowCell, row: str) -> list[tuple[int, int]]:
     return [(x0, x1) for x0, x1, _ in strips]
 
 
+def diffusion_licons(row: str) -> list[tuple[int, int]]:
+    """The licon stack of a diffusion contact on the n or p row, as (bottom, top)."""
+    y0, y1 = (T.ndiff_bottom, T.ndiff_top) if row == "n" else (T.pdiff_bottom, T.pdiff_top)
+    return _licon_stack(y0, y1, r("licon.7"))
+
+
 def _levels(desc: RowCell) -> dict[tuple[str, int], LiconGroup]:
-    """Each licon group an li1 strap or pin can reach, by (level, x)."""
+    """Each licon group of the cell by (level, x): the licons that are drawn, and that li1 straps
+    and pins reach."""
     out: dict[tuple[str, int], LiconGroup] = {}
 
     def add(level: str, x: int, stack: list[tuple[int, int]], net: str) -> None:
-        group = LiconGroup(level, x, stack[0][0], stack[-1][1], net)
+        group = LiconGroup(level, x, tuple(stack), net)
         old = out.setdefault((level, x), group)
         if old.net != net:
             raise LayoutError(f"{desc.name}: the {level} licon at x = {um(x)} um is of both "
                               f"{old.net} and {net}")
 
-    e = r("licon.7")
     for col in desc.columns:
         if isinstance(col, Contact):
-            if col.n:
-                add("n", col.x, _licon_stack(T.ndiff_bottom, T.ndiff_top, e), col.n)
-            if col.p:
-                add("p", col.x, _licon_stack(T.pdiff_bottom, T.pdiff_top, e), col.p)
+            for row in ROWS:
+                if getattr(col, row):
+                    add(row, col.x, diffusion_licons(row), getattr(col, row))
         elif isinstance(col, Gate) and col.contact_x is not None:
             add("poly", col.contact_x, [(T.poly_licon_bottom, T.poly_licon_top)], col.net)
     return out
@@ -222,7 +235,7 @@ def _levels(desc: RowCell) -> dict[tuple[str, int], LiconGroup]:
 def draw_row_cell(desc: RowCell) -> CellLayout:
     cell = _cell(desc)
     frame(cell)
-    lw, e = r("licon.1"), r("licon.7")
+    lw = r("licon.1")
     half = lw // 2
     _check_description(desc)
     contacts = [c for c in desc.columns if isinstance(c, Contact)]
@@ -241,16 +254,14 @@ def draw_row_cell(desc: RowCell) -> CellLayout:
                                   f"{T.diff_side_clearance} nm of a side (difftap.3 / 2)")
             cell.rect("diff", d0, y0, d1, y1)
 
-    # Diffusion licons.
-    for col in contacts:
-        for net, (y0, y1) in ((col.n, (T.ndiff_bottom, T.ndiff_top)),
-                              (col.p, (T.pdiff_bottom, T.pdiff_top))):
-            if net:
-                for b, t in _licon_stack(y0, y1, e):
-                    cell.rect("licon1", col.x - half, b, col.x + half, t, net)
+    # Diffusion licons
+    levels = _levels(desc)
+    for group in levels.values():
+        if group.level in ROWS:
+            for b, t in group.cuts:
+                cell.rect("licon1", group.x - half, b, group.x + half, t, group.net)
 
-    # Gates, their poly strips and poly licons.
-    pb, pt = T.poly_licon_bottom, T.poly_licon_top
+    # Gates, their poly strips and poly licons
     py0, py1 = T.poly_pad_bottom, T.poly_pad_top
     pad_half = T.poly_pad_width // 2
     columns, pads = [], []
@@ -272,7 +283,8 @@ def draw_row_cell(desc: RowCell) -> CellLayout:
         cx = g.contact_x
         if cx is None:
             continue
-        cell.rect("licon1", cx - half, pb, cx + half, pt, g.net)
+        for b, t in levels[("poly", cx)].cuts:
+            cell.rect("licon1", cx - half, b, cx + half, t, g.net)
         px0, px1 = cx - pad_half, cx + pad_half
         if px0 < r("poly.2") // 2 or cell.width - px1 < r("poly.2") // 2:
             raise LayoutError(f"{desc.name}: poly pad at x = {cx} nm comes within half of poly.2 "
@@ -286,8 +298,7 @@ def draw_row_cell(desc: RowCell) -> CellLayout:
     _check_poly_contacts(cell, columns, pads)
     cell.rect("npc", 0, T.npc_bottom, cell.width, T.npc_top)
 
-    # li1 straps.
-    levels = _levels(desc)
+    # li1 straps
     li5 = r("li.5")
     half_li = T.li1_rail_width // 2
     tracks = {f"track{k}": k for k in range(T.first_pin_track, T.last_pin_track + 1)}
