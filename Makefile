@@ -78,7 +78,7 @@ verilog: $(STAMP)
 # Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes doc/flexcell-probe.md
 # (about 2 minutes; not part of `make test`).
 flexcell-probe: $(STAMP)
-	$(PY) -m ulox.flexcell_probe
+	$(PY) -m ulox.study.flexcell_probe
 
 # Builds the tap corner array from build/gds and runs its DRC alone. The verdict is PARTIAL
 # (exit 0) when the DRC passes, and FAIL (exit 1) stops make.

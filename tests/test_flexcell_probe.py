@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ulox import flexcell_probe as fp
+from ulox.study import flexcell_probe as fp
 
 CASES = Path(__file__).parent / "cases" / "flexcell_probe"
 

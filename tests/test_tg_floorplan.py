@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ulox.cells import tg_floorplan as plan
+from ulox.study import tg_floorplan as plan
 
 CDL = Path("cells/ulox_xor2_tg_1/ulox_xor2_tg_1.cdl")
 CASES = Path("tests/cases/tg_floorplan")

@@ -21,14 +21,14 @@ from typing import Callable, Iterable, Optional, Sequence
 from ulox import tech
 from ulox.tech import NM_PER_UM, um_to_nm
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 OUT_DIR = ROOT / "build" / "flexcell_probe"
 GDS_DIR = OUT_DIR / "gds"
 CONFIG_PATH = OUT_DIR / "probe.toml"
 RESULTS_PATH = OUT_DIR / "results.json"
 SIGNOFF_NAME = "flexcell_probe"
 DOC_PATH = ROOT / "doc" / "flexcell-probe.md"
-COMMAND = "python -m ulox.flexcell_probe"
+COMMAND = "python -m ulox.study.flexcell_probe"
 PACKAGES = ("pdkmaster", "c4m-pdk-sky130", "c4m-flexcell")
 
 # flexcell's cell names, each with the factory method and arguments that make it

@@ -457,7 +457,7 @@ def mirror_images(plans: list[Plan]) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m ulox.cells.tg_floorplan",
+    parser = argparse.ArgumentParser(prog="python -m ulox.study.tg_floorplan",
                                      description=f"Least-width floor plans of {CELL}.")
     parser.add_argument("--mode", choices=MODES, action="append",
                         help="full, half or join (default: all three)")

@@ -139,7 +139,7 @@ The cells so far are:
 | ulox_xnor2_oai_1 | Y = !(A ^ B), NAND2 into OAI21 | 7 | doc/cells/ulox_xnor2_oai_1.md |
 
 ulox_xor2_tg_1 misses the 7-site goal of the specification; `signoff/pending` gives its area. The
-floor-plan search behind it runs as `.venv/bin/python -m ulox.cells.tg_floorplan` (about 12 s).
+floor-plan search behind it runs as `.venv/bin/python -m ulox.study.tg_floorplan` (about 12 s).
 Fault F3 (`tests/faults/swap_tg_ab_*.patch`) exchanges its A and B in the schematic, and
 signoff's faults check requires LVS to fail with each. Fault F2 (`tests/faults/cut_aoi_inner.patch`)
 removes the met1 of ulox_xor2_aoi_1's pull-up inner node, and LVS and the logic check must both fail.

@@ -9,9 +9,9 @@ distance from the kit's rules through `ulox.tech`, so it follows the schematic a
 You run it from the project root:
 
 ```
-python -m ulox.cells.tg_floorplan                  # all three modes
-python -m ulox.cells.tg_floorplan --mode join --slack 490 --show 10
-python -m ulox.cells.tg_floorplan --pad-offset 1000
+python -m ulox.study.tg_floorplan                  # all three modes
+python -m ulox.study.tg_floorplan --mode join --slack 490 --show 10
+python -m ulox.study.tg_floorplan --pad-offset 1000
 ```
 
 `--slack` also lists plans up to that many nm wider than the narrowest, `--show` sets how many

@@ -91,8 +91,8 @@ diffusion break, and the search gives 3.19 um, 0.03 um inside 7 sites before any
 of that order was not tried. The search runs as
 
 ```
-.venv/bin/python -m ulox.cells.tg_floorplan --netlist cells/ulox_xnor2_oai_1/ulox_xnor2_oai_1.cdl
-.venv/bin/python -m ulox.cells.tg_floorplan --netlist tests/cases/xnor2_oai/ulox_xnor2_oai_1_m_at_output.cdl
+.venv/bin/python -m ulox.study.tg_floorplan --netlist cells/ulox_xnor2_oai_1/ulox_xnor2_oai_1.cdl
+.venv/bin/python -m ulox.study.tg_floorplan --netlist tests/cases/xnor2_oai/ulox_xnor2_oai_1_m_at_output.cdl
 ```
 
 ## Floor plan
