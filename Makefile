@@ -83,7 +83,7 @@ flexcell-probe: $(STAMP)
 # Builds the tap corner array from build/gds and runs its DRC alone. The verdict is PARTIAL
 # (exit 0) when the DRC passes, and FAIL (exit 1) stops make.
 tap-corner: $(STAMP)
-	$(PY) -m ulox.layout.array tests/cases/tap_corner/rows.txt build/tap_corner/tap_corner.gds
+	$(PY) -m ulox.array tests/cases/tap_corner/rows.txt build/tap_corner/tap_corner.gds
 	signoff run tests/cases/tap_corner/tap_corner.toml --only drc
 
 unit: $(STAMP)

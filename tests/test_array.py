@@ -6,9 +6,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from ulox import array
+from ulox.array import ArrayError
 from ulox.cells import CELLS
-from ulox.layout import array
-from ulox.layout.array import ArrayError
 from ulox.layout.draw import draw
 from ulox.layout.gds import write
 

@@ -14,7 +14,7 @@ from ulox.cells import CELLS
 from ulox.layout.gds import PRECISION, UNIT
 from ulox.template import TEMPLATE as T
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 GDS_DIR = ROOT / "build" / "gds"
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 RAIL_LABEL_LAYER = "met1.label"
@@ -142,7 +142,7 @@ def build(rows_path: Path, out: Path, gds_dir: Path = GDS_DIR) -> list[Placement
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m ulox.layout.array",
+    parser = argparse.ArgumentParser(prog="python -m ulox.array",
                                      description="Build a cell array from a rows file.")
     parser.add_argument("rows", type=Path, help="rows file, one row of cell names a line, "
                         "bottom row first")
