@@ -55,7 +55,7 @@ row may also share one pad through a poly join.
 
 ## Results
 
-The figures below come from `python -m ulox.cells.tg_floorplan` at commit 881f9af. The run takes
+The figures below come from `python -m ulox.study.tg_floorplan` at commit 3f982ad. The run takes
 about 12 s. A plan is counted once with its mirror image, and the count with mirror images is given
 beside it. A gate geometry is a plan without the names of its transistors.
 
@@ -212,7 +212,7 @@ through and what stopped each.
 
 ### Plans tried in 8 sites
 
-At commit c5b33c6, `python -m ulox.cells.tg_floorplan --mode join --slack 490` lists 642 plans
+At commit 3f982ad, `python -m ulox.study.tg_floorplan --mode join --slack 490` lists 642 plans
 of 8 sites (mirror images counted once). Every one has six pads except 24 with five, and those 24
 need 3.60 um or more and two diffusion breaks. Four plans were worked through against the wiring
 facts above. Plans 8a and 8b are two of the four plans without a break, those with the B inverter

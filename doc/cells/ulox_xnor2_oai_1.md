@@ -88,7 +88,7 @@ The cell has M at the ground side, because that order gives the smaller floor pl
 arc is at most 1.6 % slower. With M at the ground side each row is one diffusion strip, and the
 floor-plan search puts the cell at 2.75 um before wiring. With M at the output the n row needs a
 diffusion break, and the search gives 3.19 um, 0.03 um inside 7 sites before any wiring. A wiring
-of that order was not tried. The search runs as
+of that order was not tried. The widths come from these runs of the search at commit 3f982ad.
 
 ```
 .venv/bin/python -m ulox.study.tg_floorplan --netlist cells/ulox_xnor2_oai_1/ulox_xnor2_oai_1.cdl
