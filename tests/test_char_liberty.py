@@ -229,6 +229,7 @@ def test_short_row_fails(written, tmp_path):
 
 @pytest.mark.parametrize("values, message", [
     ('values ("0.1, 0.2", "0.3, 0.4", "0.5, 0.6");', "3 rows for 2 slews"),
+    ('values ("0.1, 0.2");', "1 rows for 2 slews"),
     ('values ("0.1, 0.2", "0.3, 0.4, 0.5");', "3 values for 2 loads"),
     ('values ("0.1, 0.2", "0.3, x");', "not a list of numbers"),
     ('values ("0.1, 0.2", "0.3, ");', "not a list of numbers"),
@@ -249,6 +250,42 @@ def test_garbled_table_fails(tmp_path, values, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LibertyError, match="cannot read"):
         liberty.read_liberty(tmp_path / "absent.lib")
+
+
+def test_top_group_other_than_library_fails(tmp_path):
+    path = tmp_path / "cell.lib"
+    path.write_text("cell (c) { area : 1; }\n")
+    with pytest.raises(LibertyError, match="top group is cell, not library"):
+        liberty.read_liberty(path)
+
+
+def test_cell_named_twice_fails(written, tmp_path):
+    data = written.read_text()
+    start = data.index('  cell ("ulox_tap")')
+    end = data.index("\n  }\n", start) + len("\n  }\n")
+    twice = tmp_path / "twice.lib"
+    twice.write_text(data[:end] + data[start:end] + data[end:])
+    parsed = liberty.read_liberty(twice)
+    assert text(select_cell(parsed, "ulox_inv_1").args[0]) == "ulox_inv_1"
+    with pytest.raises(LibertyError, match="2 cells named ulox_tap"):
+        select_cell(parsed, "ulox_tap")
+
+
+@pytest.mark.parametrize("tables, message", [
+    ('cell_rise (t) { index_1 ("0.01, 0.02"); index_2 ("0.001, 0.002"); values ("1, 2", "3, 4"); }\n'
+     'cell_rise (t) { index_1 ("0.01, 0.02"); index_2 ("0.001, 0.002"); values ("1, 2", "3, 4"); }',
+     "2 tables cell_rise"),
+    ('cell_rise (t) { index_1 ("0.01, 0.02"); index_2 ("0.001, 0.002"); values ("1, 2", "3, 4"); '
+     'values ("1, 2", "3, 4"); }', "2 values attributes"),
+    ('cell_rise (t) { index_1 ("0.01", "0.02"); index_2 ("0.001, 0.002"); values ("1, 2", "3, 4"); }',
+     "index_1 is not one quoted list"),
+])
+def test_table_given_twice_or_split_fails(tmp_path, tables, message):
+    path = tmp_path / "table.lib"
+    path.write_text(f"library (x) {{ cell (c) {{ pin (Y) {{ timing () {{\n{tables}\n}} }} }} }}\n")
+    group = liberty.read_liberty(path).get_group("cell").get_group("pin").get_group("timing")
+    with pytest.raises(LibertyError, match=message):
+        read_table(group, "cell_rise")
 
 
 # Inputs the writer refuses
@@ -289,6 +326,61 @@ def test_writer_refuses_falling_index():
         liberty.write_liberty(library([cell]))
 
 
+@pytest.mark.parametrize("label", ["index_1", "index_2"])
+def test_writer_refuses_index_with_two_equal_entries(label):
+    indexes = {"index_1": (0.01, 0.02, 0.03), "index_2": (0.001, 0.002, 0.003)}
+    indexes[label] = (indexes[label][0], indexes[label][1], indexes[label][1])
+    print(f"{label} {indexes[label]}: must fail")
+    with pytest.raises(LibertyError, match=f"cell_rise: {label} does not rise strictly"):
+        liberty.table_lines("cell_rise", "delay_3x3",
+                            Table(indexes["index_1"], indexes["index_2"], [[0.1] * 3] * 3))
+
+
+@pytest.mark.parametrize("label", ["index_1", "index_2"])
+def test_index_rising_by_the_last_written_digit(label):
+    # Six significant digits are written, so 0.01 and 0.0100001 are the closest distinct entries
+    indexes = {"index_1": (0.01, 0.02), "index_2": (0.001, 0.002)}
+    indexes[label] = (0.01, 0.0100001)
+    lines = liberty.table_lines("cell_rise", "delay_2x2", Table(indexes["index_1"], indexes["index_2"],
+                                                              [[0.1, 0.2], [0.3, 0.4]]))
+    written = next(line for line in lines if line.strip().startswith(label))
+    print(written.strip())
+    assert written.strip() == f'{label} ("0.01, 0.0100001");'
+
+
+@pytest.mark.xfail(strict=True, reason="misses:liberty_index_below_written_digits: table_lines checks "
+                                       "that the index rises before it is rounded to six digits")
+def test_writer_refuses_index_that_rises_only_below_the_written_digits():
+    table_ = Table((0.01, 0.0100000001), (0.001, 0.002), [[0.1, 0.2], [0.3, 0.4]])
+    print(f"index_1 {table_.index_1}, written as 0.01, 0.01: must fail")
+    with pytest.raises(LibertyError, match="does not rise strictly"):
+        liberty.table_lines("cell_rise", "delay_2x2", table_)
+
+
+def test_writer_refuses_power_of_another_pin():
+    cell = inverter()
+    cell.outputs[0].power[0].related_pin = "B"
+    with pytest.raises(LibertyError, match="related pin B is not an input"):
+        liberty.write_liberty(library([cell]))
+
+
+def test_writer_refuses_two_primary_grounds():
+    pins = [BODY_PINS[0], PgPin("VNB", "primary_ground"), *BODY_PINS[2:]]
+    cell = dataclasses.replace(inverter(), pg_pins=pins)
+    with pytest.raises(LibertyError, match="more than one primary power or ground"):
+        liberty.write_liberty(library([cell]))
+
+
+@pytest.mark.parametrize("name", ['(!A")', "(!A\\)", "(!A\n)"])
+def test_writer_refuses_text_it_cannot_quote(name):
+    with pytest.raises(LibertyError, match="cannot quote"):
+        liberty.write_liberty(library([with_output(function=name)]))
+
+
+def test_writer_quotes_other_punctuation():
+    assert liberty.quoted("(!A&B) | (A*'B')") == "\"(!A&B) | (A*'B')\""
+
+
 def test_writer_refuses_repeated_cells():
     with pytest.raises(LibertyError, match="repeat"):
         liberty.write_liberty(library([inverter(), inverter()]))
@@ -299,6 +391,27 @@ def test_writer_refuses_comment_end():
     lib.source = "run */ 3"
     with pytest.raises(LibertyError, match=r"\*/"):
         liberty.write_liberty(lib)
+    lib = library()
+    lib.generator = "ulox.char */"
+    with pytest.raises(LibertyError, match=r"\*/"):
+        liberty.write_liberty(lib)
+
+
+def test_header_takes_a_star_and_a_slash_apart():
+    lib = library()
+    lib.generator = "ulox.char * /"
+    lib.source = "run * / 3"
+    lines = liberty.write_liberty(lib).splitlines()
+    assert lines[:2] == ["/* Generated by ulox.char * / from", "   run * / 3."]
+
+
+def test_writer_needs_a_generator():
+    lib = library()
+    lib.generator = " "
+    with pytest.raises(LibertyError, match="no generator"):
+        liberty.write_liberty(lib)
+    lib.generator = "x"
+    assert liberty.write_liberty(lib).startswith("/* Generated by x from")
 
 
 def test_templates_follow_table_shapes():
@@ -336,6 +449,24 @@ def test_tools_fail_on_missing_brace(written, tmp_path):
     garbled.write_text(written.read_text().rstrip()[:-1])
     with pytest.raises(LibertyError, match="sta reported:\nError: .* syntax error"):
         liberty.check_with_tools(garbled, tmp_path / "tools")
+
+
+@pytest.mark.parametrize("sta, yosys, fails", [
+    ("cells 3\n", "Imported 3 cell types from liberty file.\n", None),
+    ("cells 2\n", "Imported 3 cell types from liberty file.\n", "sta read \\['2'\\] cells"),
+    ("cells 4\n", "Imported 3 cell types from liberty file.\n", "sta read \\['4'\\] cells"),
+    ("cells 3\n", "Imported 2 cell types from liberty file.\n", "yosys read \\['2'\\] cells"),
+    ("cells 3\n", "", "yosys read no cells"),
+])
+def test_tool_cell_counts_against_the_file(written, tmp_path, monkeypatch, sta, yosys, fails):
+    # The tools' outputs are given, so that only the count is judged
+    monkeypatch.setattr(liberty, "run_tool", lambda command, *_: {"sta": sta, "yosys": yosys}[command[0]])
+    print(f"sta {sta.strip()!r}, yosys {yosys.strip()!r} for 3 cells: {'fails' if fails else 'passes'}")
+    if fails is None:
+        liberty.check_with_tools(written, tmp_path / "tools")
+    else:
+        with pytest.raises(LibertyError, match=fails):
+            liberty.check_with_tools(written, tmp_path / "tools")
 
 
 def test_tools_fail_on_missing_file(tmp_path):

@@ -68,3 +68,9 @@ def test_aoi21_b1_group_covers_three_states():
 def test_function_reading_a_missing_input_fails():
     with pytest.raises(LogicError):
         logic.arc_groups("Y", logic.parse("A & C"), ["A", "B"])
+
+
+def test_evaluate_without_a_level_fails():
+    assert logic.evaluate(logic.parse("A & B"), {"A": 1, "B": 1}) == 1
+    with pytest.raises(LogicError, match="no level for B"):
+        logic.evaluate(logic.parse("A & B"), {"A": 1})

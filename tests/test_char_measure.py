@@ -64,6 +64,30 @@ def test_crossing_at_after_and_just_past_it():
         crossing(T, RISE, VDD / 2, True, middle + 1e-15)
 
 
+def test_crossing_just_off_the_rail_an_edge_leaves():
+    # A crossing needs the waveform on the near side of the level first, so the rail an edge
+    # rests on before it starts is never crossed
+    print("rising edge from 0 V: 1 uV found, 0 V not; falling edge from 1.8 V: 1.8 V - 1 uV found, 1.8 V not")
+    assert crossing(T, RISE, 1e-6, True, 0.0) == approx(1 * NS + 1e-6 / VDD * NS)
+    with pytest.raises(MeasureError, match="no rising crossing of 0 V"):
+        crossing(T, RISE, 0.0, True, 0.0)
+    assert crossing(T, FALL, VDD - 1e-6, False, 0.0) == approx(1 * NS + 1e-6 / VDD * NS)
+    with pytest.raises(MeasureError, match="no falling crossing of 1.8 V"):
+        crossing(T, FALL, VDD, False, 0.0)
+
+
+def test_falling_crossing_at_bottom_and_just_past_it():
+    assert crossing(T, FALL, 0.0, False, 0.0) == approx(2 * NS)
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        crossing(T, FALL, -1e-6, False, 0.0)
+
+
+def test_crossing_of_two_points_and_of_one():
+    assert crossing([0.0, 1 * NS], [0.0, VDD], VDD / 2, True, 0.0) == approx(0.5 * NS)
+    with pytest.raises(MeasureError, match="1 time points, at least 2 needed"):
+        crossing([0.0], [0.0], VDD / 2, True, 0.0)
+
+
 def test_crossing_in_wrong_direction_is_not_taken():
     # Falls through 0.9 V at 1.25 ns, rises through it at 2.75 ns
     t, dip = trace([(1 * NS, VDD), (1.5 * NS, 0.0), (2.5 * NS, 0.0), (3 * NS, VDD)])
@@ -80,6 +104,8 @@ def test_crossing_of_garbled_waveform():
         crossing([0.0, 1 * NS, 1 * NS], [0.0, 1.0, 1.8], VDD / 2, True, 0.0)
     with pytest.raises(MeasureError, match="not finite"):
         crossing([0.0, 1 * NS, 2 * NS], [0.0, math.nan, 1.8], VDD / 2, True, 0.0)
+    with pytest.raises(MeasureError, match="not finite"):
+        crossing([0.0, math.inf, 2 * NS], [0.0, 1.0, 1.8], VDD / 2, True, 0.0)
 
 
 # Slews
@@ -103,6 +129,48 @@ def test_slew_of_edge_reaching_81_per_cent():
     # Rises by 81 per cent of the supply in 1 ns, so 20 to 80 per cent takes 0.6 / 0.81 ns
     _, short = trace([(1 * NS, 0.0), (2 * NS, 0.81 * VDD)])
     assert slew(T, short, VDD, True, 0.0) == approx(0.6 / 0.81 * NS)
+
+
+# An edge from 0.1 V below ground to 0.1 V above the supply, 2 V/ns, so 0 and 100 per cent are crossed
+_, WIDE = trace([(1 * NS, -0.1), (2 * NS, VDD + 0.1)])
+
+
+def test_slew_thresholds_at_0_and_100_per_cent():
+    # 0 V at 1.05 ns and 1.8 V at 1.95 ns
+    found = slew(T, WIDE, VDD, True, 0.0, 0.0, 100.0)
+    print(f"0-100 % slew of the wide edge: {found / NS:.6f} ns")
+    assert found == approx(0.9 * NS)
+
+
+@pytest.mark.parametrize("lower, upper", [(-1e-9, 80.0), (20.0, 100.0 + 1e-9), (50.0, 50.0), (80.0, 20.0)])
+def test_slew_thresholds_out_of_bounds_or_order_fail(lower, upper):
+    print(f"slew thresholds {lower:g} and {upper:g} per cent: must fail")
+    with pytest.raises(MeasureError, match="out of order"):
+        slew(T, WIDE, VDD, True, 0.0, lower, upper)
+
+
+def test_slew_thresholds_just_apart():
+    # 0.001 per cent of 1.8 V at 2 V/ns
+    found = slew(T, WIDE, VDD, True, 0.0, 50.0, 50.001)
+    print(f"50 to 50.001 % slew: {found / NS:.3g} ns")
+    assert found == pytest.approx(1e-5 * VDD / 2.0 * NS, rel=1e-6)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -VDD])
+def test_slew_and_delay_of_a_supply_not_above_0_fail(vdd):
+    with pytest.raises(MeasureError, match="must be positive"):
+        slew(T, RISE, vdd, True, 0.0)
+    with pytest.raises(MeasureError, match="must be positive"):
+        delay(T, RISE, FALL, vdd, True, False, 0.0)
+
+
+def test_slew_and_delay_of_a_supply_just_above_0():
+    # At 1 nV the thresholds sit just off ground, on the first and last samples of each ramp
+    tiny = 1e-9
+    print(f"supply {tiny:g} V: slew {slew(T, RISE, tiny, True, 0.0) / NS:.3g} ns, "
+          f"delay {delay(T, RISE, FALL, tiny, True, False, 0.0) / NS:.6f} ns")
+    assert slew(T, RISE, tiny, True, 0.0) == approx(0.6 * tiny / VDD * NS)
+    assert delay(T, RISE, FALL, tiny, True, False, 0.0) == approx((1 - tiny / VDD) * NS)
 
 
 # Delays
@@ -144,6 +212,13 @@ def test_charge_with_bounds_outside_data():
         charge(T, PULSE, T[0], T[-1] + 1e-15)
     with pytest.raises(MeasureError, match="not in order"):
         charge(T, PULSE, 1 * NS, 1 * NS)
+    with pytest.raises(MeasureError, match="not in order"):
+        charge(T, PULSE, 2 * NS, 1 * NS)
+
+
+def test_charge_over_bounds_1_fs_apart():
+    # 2 mA on the pulse's flat top for 1 fs
+    assert charge(T, PULSE, 1.5 * NS, 1.5 * NS + 1e-15) == pytest.approx(2e-18, rel=1e-6)
 
 
 # Supply energy
@@ -188,6 +263,18 @@ def test_settled_at_tolerance_and_just_past_it():
         settled(T, RISE, VDD, 0.01, 6 * NS)
 
 
+def test_settled_above_the_level():
+    # 0.9 V against a level of 0.8 V
+    assert settled(T, RISE, 0.8, 0.1 + 1e-9, 1.5 * NS)
+    assert not settled(T, RISE, 0.8, 0.1 - 1e-9, 1.5 * NS)
+
+
+def test_settled_tolerance_of_0_and_below():
+    assert settled(T, RISE, VDD, 0.0, 3 * NS)
+    with pytest.raises(MeasureError, match="tolerance -1e-12 V is negative"):
+        settled(T, RISE, VDD, -1e-12, 3 * NS)
+
+
 # Reading wrdata files
 
 def test_read_rc_step():
@@ -223,13 +310,20 @@ def test_read_two_rows():
     assert data == {"time": [0.0, 1.002e-9], "V(Y)": [0.0, 7.18562874e-05]}
 
 
+def test_read_time_rising_by_the_last_printed_digit():
+    data = read_wrdata(CASES / "time_close.txt", ["v(y)"])
+    assert data["time"] == [0.0, 1.002e-9, 1.00200001e-9]
+
+
 @pytest.mark.parametrize("name, message", [
     ("absent.txt", "cannot read"),
     ("empty.txt", "empty file"),
     ("one_row.txt", "1 rows of data"),
     ("garbled_row.txt", "line 3: 'oops' is not a number"),
     ("short_row.txt", "line 3 has 3 fields"),
+    ("long_row.txt", "line 3 has 5 fields"),
     ("nan.txt", "line 3: v.y. is nan"),
+    ("inf.txt", "line 3: v.y. is inf"),
     ("time_repeated.txt", "not increasing"),
     ("time_decreasing.txt", "not increasing"),
     ("no_vecnames.txt", "must begin with time"),

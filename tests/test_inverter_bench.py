@@ -106,6 +106,123 @@ def test_missing_run_file_fails():
         inverter.cycle_energy_fj(CASES / "nothere.txt", inverter.Case(1.8, 10.0, 0.05))
 
 
+# Synthetic runs near the bench's limits
+
+LEAK_A = 1e-6
+
+
+def write_run(path, case, offsets=(0.0, 0.0, 0.0), last_ns=None, after_stop=None):
+    """One cycle of the case, with the output offsets (V) off its rail at the three check points.
+
+    VPWR delivers LEAK_A up to the stop. Rows past it take the output (V) and the current (A)
+    from after_stop.
+    """
+    start, middle, stop = inverter.START_NS, inverter.START_NS + case.half_ns, case.stop_ns
+    last_ns = stop if last_ns is None else last_ns
+    levels = (case.supply - offsets[0], offsets[1], case.supply - offsets[2])
+    input_corners = [(start, 0.0), (start + case.edge_ns, case.supply), (middle, case.supply),
+                     (middle + case.edge_ns, 0.0)]
+    output_corners = [(start + case.edge_ns, levels[0]), (start + case.edge_ns + 0.1, levels[1]),
+                      (middle + case.edge_ns, levels[1]), (middle + case.edge_ns + 0.1, levels[2])]
+
+    # Sample every 50 ps, at every corner and at the stop
+    times = {k * 0.05 for k in range(int(last_ns / 0.05) + 1)}
+    times |= {at for at, _ in input_corners + output_corners if at <= last_ns}
+    times |= {at for at in (stop, last_ns) if at <= last_ns}
+    times = {round(at, 9) for at in times}
+    lines = ["time v(a) v(y) i(vs_vpwr)"]
+    for at in sorted(times):
+        output, current = pwl(output_corners, at), -LEAK_A
+        if after_stop is not None and at > round(stop, 9):
+            output, current = after_stop
+        lines.append(f"{at * 1e-9:.15e} {pwl(input_corners, at):.15e} {output:.15e} {current:.15e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pwl(corners, at):
+    if at <= corners[0][0]:
+        return corners[0][1]
+    for (x0, y0), (x1, y1) in zip(corners, corners[1:]):
+        if at <= x1:
+            return y0 + (y1 - y0) * (at - x0) / (x1 - x0)
+    return corners[-1][1]
+
+
+def leak_energy_fj(case, end_ns):
+    return case.supply * LEAK_A * (end_ns - inverter.START_NS) * 1e-9 * 1e15
+
+
+CHECK_POINTS = ["before the rising edge", "before the falling edge", "at the end of the cycle"]
+
+
+@pytest.mark.parametrize("supply", inverter.SUPPLIES_V)
+@pytest.mark.parametrize("point", range(3), ids=["start", "middle", "end"])
+def test_output_0_9_percent_off_its_rail_passes(tmp_path, supply, point):
+    case = inverter.Case(supply, 10.0, 0.05)
+    offsets = [0.0, 0.0, 0.0]
+    offsets[point] = 0.009 * supply
+    energy = inverter.cycle_energy_fj(write_run(tmp_path / "run.txt", case, offsets), case)
+    print(f"{supply} V, y {CHECK_POINTS[point]} {offsets[point] * 1e3:.1f} mV off its rail "
+          f"(limit {inverter.RAIL_SHARE * supply * 1e3:.1f} mV): passes, {energy:.4f} fJ")
+    assert energy == pytest.approx(leak_energy_fj(case, case.stop_ns), rel=1e-9)
+
+
+@pytest.mark.parametrize("supply", inverter.SUPPLIES_V)
+@pytest.mark.parametrize("point", range(3), ids=["start", "middle", "end"])
+def test_output_1_1_percent_off_its_rail_fails(tmp_path, supply, point):
+    case = inverter.Case(supply, 10.0, 0.05)
+    offsets = [0.0, 0.0, 0.0]
+    offsets[point] = 0.011 * supply
+    print(f"{supply} V, y {CHECK_POINTS[point]} {offsets[point] * 1e3:.1f} mV off its rail "
+          f"(limit {inverter.RAIL_SHARE * supply * 1e3:.1f} mV): must fail")
+    with pytest.raises(MeasureError, match=f"y {CHECK_POINTS[point]}"):
+        inverter.cycle_energy_fj(write_run(tmp_path / "run.txt", case, offsets), case)
+
+
+def test_run_ending_within_print_rounding_of_its_stop_counts_to_its_end(tmp_path):
+    # ngspice prints 9 digits, so the last row can read a part in 1e9 short of the stop
+    case = inverter.Case(1.8, 10.0, 0.05)
+    last_ns = case.stop_ns * (1 - 1e-9)
+    energy = inverter.cycle_energy_fj(write_run(tmp_path / "run.txt", case, last_ns=last_ns), case)
+    print(f"run ends at {last_ns:.12g} ns, stop {case.stop_ns} ns: {energy:.9f} fJ")
+    assert energy == pytest.approx(leak_energy_fj(case, last_ns), rel=1e-9)
+
+
+def test_run_past_its_stop_counts_to_the_stop(tmp_path):
+    # Rows past the stop hold the output off its rail and draw 1 mA, and neither may count
+    case = inverter.Case(1.8, 10.0, 0.05)
+    path = write_run(tmp_path / "run.txt", case, last_ns=case.stop_ns + 1.0, after_stop=(0.9, -1e-3))
+    energy = inverter.cycle_energy_fj(path, case)
+    print(f"run ends 1 ns past its stop of {case.stop_ns} ns: {energy:.4f} fJ")
+    assert energy == pytest.approx(leak_energy_fj(case, case.stop_ns), rel=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="misses:inverter_run_cut_short: cycle_energy_fj ends its "
+                                       "cycle at the last row and does not check the run reached its stop")
+def test_run_cut_one_step_short_of_its_stop_fails(tmp_path):
+    case = inverter.Case(1.8, 10.0, 0.05)
+    last_ns = case.stop_ns - inverter.STEP_NS
+    print(f"run ends at {last_ns:.4f} ns, one print step short of its stop of {case.stop_ns} ns: must fail")
+    with pytest.raises(MeasureError):
+        inverter.cycle_energy_fj(write_run(tmp_path / "run.txt", case, last_ns=last_ns), case)
+
+
+def test_run_without_the_supply_current_fails(tmp_path):
+    case = inverter.Case(1.8, 10.0, 0.05)
+    path = write_run(tmp_path / "run.txt", case)
+    path.write_text(path.read_text().replace("i(vs_vpwr)", "i(vs_vpb)", 1))
+    with pytest.raises(MeasureError, match=r"no column 'i\(vs_vpwr\)'"):
+        inverter.cycle_energy_fj(path, case)
+
+
+def test_bench_without_its_settings_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert inverter.main() == 1
+    assert "is not set" in capsys.readouterr().err
+
+
 def test_published_energies_with_a_1_by_2_um_inverter(both):
     _, _, wide = both
     for name, published in inverter.PUBLISHED_FJ.items():

@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from char_cells import inverter, library, tap, xor2
+from char_cells import inverter, library, table, tap, xor2
 from ulox.char import specify
 from ulox.char.liberty import LibertyError, save_liberty
-from ulox.char.model import (LOADS_PF_DRIVE_1, SLEWS_NS, SPECIFY_LOAD_ENTRY, SPECIFY_SLEW_ENTRY,
+from ulox.char.model import (LOADS_PF_DRIVE_1, SLEWS_NS, SPECIFY_LOAD_ENTRY, SPECIFY_SLEW_ENTRY, Table,
                              loads_pf)
-from ulox.char.specify import SpecifyError, render_verilog, specify_block
+from ulox.char.specify import SpecifyError, entry_of, module_name, render_verilog, specify_block
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "specify"
@@ -101,6 +101,40 @@ def test_table_entry_just_inside_and_outside(tmp_path, grid, paths):
             specify_block(path, "ulox_inv_1")
 
 
+def entry_scaled(index: int, factor: float) -> Table:
+    """The grid table with its specify slew (index 1) or load (index 2) times factor."""
+    grid = table(0.1)
+    rows, columns = list(grid.index_1), list(grid.index_2)
+    if index == 1:
+        rows[SPECIFY_SLEW_ENTRY] *= factor
+    else:
+        columns[SPECIFY_LOAD_ENTRY] *= factor
+    return Table(tuple(rows), tuple(columns), grid.values)
+
+
+@pytest.mark.parametrize("index", [1, 2])
+@pytest.mark.parametrize("factor", [1 - 0.9e-6, 1 + 0.9e-6])
+def test_entry_within_1e_6_of_the_grid(index, factor):
+    slew, load, value = entry_of(entry_scaled(index, factor), "cell_rise")
+    print(f"index_{index} entry scaled by {factor!r}: slew {slew!r} ns, load {load!r} pF, {value} ns")
+    assert value == 0.123
+
+
+@pytest.mark.parametrize("index, message", [(1, "index_1 entry 3 is"), (2, "off the load grid")])
+@pytest.mark.parametrize("factor", [1 - 1.1e-6, 1 + 1.1e-6])
+def test_entry_1_1e_6_off_the_grid_fails(index, message, factor):
+    print(f"index_{index} entry scaled by {factor!r}: must fail")
+    with pytest.raises(SpecifyError, match=message):
+        entry_of(entry_scaled(index, factor), "cell_rise")
+
+
+@pytest.mark.parametrize("factor", [0.0, -1.0, 0.6])
+def test_entry_load_of_no_drive_fails(factor):
+    # 0.6 rounds to drive 1 but is not one
+    with pytest.raises(SpecifyError, match="off the load grid"):
+        entry_of(entry_scaled(2, factor), "cell_rise")
+
+
 def edited(lib: Path, old: str, new: str) -> Path:
     data = lib.read_text()
     assert old in data
@@ -120,6 +154,11 @@ def edited(lib: Path, old: str, new: str) -> Path:
 def test_garbled_timing_fails(lib, old, new, message):
     with pytest.raises(SpecifyError, match=message):
         specify_block(edited(lib, old, new), "ulox_inv_1")
+
+
+def test_pin_without_direction_fails(lib):
+    with pytest.raises(SpecifyError, match="ulox_inv_1/Y has no direction"):
+        specify_block(edited(lib, "direction : output;", ""), "ulox_inv_1")
 
 
 def test_entries_must_agree(tmp_path):
@@ -199,6 +238,19 @@ def test_tap_file_unchanged(lib):
 def test_render_refuses(source, message):
     with pytest.raises(SpecifyError, match=message):
         render_verilog(source, "  specify\n  endspecify\n")
+
+
+@pytest.mark.parametrize("source, found", [
+    ("// m\nmodule m (A);\nendmodule\n", "m"),
+    ("// m\n", "0 modules"),
+    ("// m\nmodule m;\nendmodule\nmodule n;\nendmodule\n", "2 modules"),
+])
+def test_module_name(source, found):
+    if found == "m":
+        assert module_name(source) == "m"
+    else:
+        with pytest.raises(SpecifyError, match=found):
+            module_name(source)
 
 
 # Command line

@@ -1,0 +1,5 @@
+kind = "cells"
+kit = "sky130"
+
+[library]
+layout = "build/gds/{cell}.gds"
