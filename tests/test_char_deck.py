@@ -165,6 +165,20 @@ def test_failure_before_the_first_job_is_named_so():
         check_log(built, Path("deck.sp"), "\n".join(lines) + "\n")
 
 
+@pytest.mark.parametrize("marker, known", [("@@job 2", True), ("@@job 3", False), ("@@job x", False)])
+def test_marker_of_a_job_the_deck_lacks_fails(marker, known):
+    # The deck at one grid point has jobs 0 to 2: two leakage states and one edge
+    built = decks.build_deck(inverter_spec(), TT, points=[(0, 0)])
+    lines = (CASES / "log_clean.txt").read_text().splitlines()
+    lines = [marker if line == "@@job 2" else line for line in lines]
+    print(f"log marker {marker!r} with jobs 0 to {len(built.jobs) - 1}: {'passes' if known else 'must fail'}")
+    if known:
+        check_log(built, Path("deck.sp"), "\n".join(lines) + "\n")
+    else:
+        with pytest.raises(RunError, match="the deck has jobs 0 to 2"):
+            check_log(built, Path("deck.sp"), "\n".join(lines) + "\n")
+
+
 def test_run_without_ngspice_on_path_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(RunError, match="ngspice not found on PATH"):

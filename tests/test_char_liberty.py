@@ -348,8 +348,6 @@ def test_index_rising_by_the_last_written_digit(label):
     assert written.strip() == f'{label} ("0.01, 0.0100001");'
 
 
-@pytest.mark.xfail(strict=True, reason="misses:liberty_index_below_written_digits: table_lines checks "
-                                       "that the index rises before it is rounded to six digits")
 def test_writer_refuses_index_that_rises_only_below_the_written_digits():
     table_ = Table((0.01, 0.0100000001), (0.001, 0.002), [[0.1, 0.2], [0.3, 0.4]])
     print(f"index_1 {table_.index_1}, written as 0.01, 0.01: must fail")

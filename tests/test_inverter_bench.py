@@ -198,14 +198,26 @@ def test_run_past_its_stop_counts_to_the_stop(tmp_path):
     assert energy == pytest.approx(leak_energy_fj(case, case.stop_ns), rel=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="misses:inverter_run_cut_short: cycle_energy_fj ends its "
-                                       "cycle at the last row and does not check the run reached its stop")
 def test_run_cut_one_step_short_of_its_stop_fails(tmp_path):
     case = inverter.Case(1.8, 10.0, 0.05)
     last_ns = case.stop_ns - inverter.STEP_NS
     print(f"run ends at {last_ns:.4f} ns, one print step short of its stop of {case.stop_ns} ns: must fail")
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="run ends at"):
         inverter.cycle_energy_fj(write_run(tmp_path / "run.txt", case, last_ns=last_ns), case)
+
+
+@pytest.mark.parametrize("share, passes", [(0.9e-6, True), (1.1e-6, False)])
+def test_run_ending_a_share_of_its_stop_short(tmp_path, share, passes):
+    # The allowance is 1e-6 of the stop time
+    case = inverter.Case(1.8, 10.0, 0.05)
+    last_ns = case.stop_ns * (1 - share)
+    path = write_run(tmp_path / "run.txt", case, last_ns=last_ns)
+    print(f"run ends {share:g} of its stop short, at {last_ns:.9f} ns: {'passes' if passes else 'must fail'}")
+    if passes:
+        assert inverter.cycle_energy_fj(path, case) == pytest.approx(leak_energy_fj(case, last_ns), rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="run ends at"):
+            inverter.cycle_energy_fj(path, case)
 
 
 def test_run_without_the_supply_current_fails(tmp_path):

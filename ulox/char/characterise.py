@@ -87,8 +87,7 @@ def edge_figures(deck: decks.Deck, job: decks.Job, folder: Path, output: str, ou
     path = folder / job.output_file
     data = measure.read_wrdata(path, [pin_vector, out_vector, source_vector, *volts])
     time = data["time"]
-    if time[-1] < job.stop_ns * NS * (1 - 1e-6):
-        raise MeasureError(f"{path}: run ends at {time[-1]:.4g} s, before {job.stop_ns} ns")
+    measure.require_run_end(time, job.stop_ns * NS, str(path))
 
     figures = []
     for half in (0, 1):

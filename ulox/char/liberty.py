@@ -146,8 +146,10 @@ def tables_of(item: Timing | Power) -> dict[str, Table]:
 
 
 def table_lines(name: str, template: str, table: Table) -> list[str]:
+    # Check the index as written, since entries that differ below six digits print alike
     for label, index in (("index_1", table.index_1), ("index_2", table.index_2)):
-        if any(b <= a for a, b in zip(index, index[1:])):
+        written = [float(number(v)) for v in index]
+        if any(b <= a for a, b in zip(written, written[1:])):
             raise LibertyError(f"{name}: {label} does not rise strictly: {index}")
     rows = [quoted(", ".join(number(v) for v in row)) for row in table.values]
     lines = [

@@ -8,8 +8,18 @@ from bisect import bisect_left, bisect_right
 from pathlib import Path
 
 
+# A run may end this share of its stop time short, since ngspice prints its last time rounded
+STOP_SHARE = 1e-6
+
+
 class MeasureError(ValueError):
     pass
+
+
+def require_run_end(t, stop: float, what: str) -> None:
+    """Refuse a run whose last time point falls short of its stop."""
+    if t[-1] < stop * (1 - STOP_SHARE):
+        raise MeasureError(f"{what}: run ends at {t[-1]:.4g} s, before {stop:.4g} s")
 
 
 def read_wrdata(path, names: list[str]) -> dict[str, list[float]]:

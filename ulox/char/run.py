@@ -44,6 +44,14 @@ def check_log(deck: Deck, deck_path: Path, log_text: str) -> None:
 def check_markers(job_lines: list[int], deck_path: Path, log_text: str) -> None:
     """The same for any deck that echoes `@@job N` before job N (at deck line job_lines[N]) and `@@end` last."""
     lines = log_text.splitlines()
+
+    # Refuse a marker of a job that the deck does not have
+    for line in lines:
+        if line.startswith("@@job "):
+            field = line.split()[1] if len(line.split()) > 1 else ""
+            if not field.isdigit() or int(field) >= len(job_lines):
+                raise RunError(f"{deck_path}: ngspice printed {line.strip()!r}, and the deck has "
+                               f"jobs 0 to {len(job_lines) - 1}")
     for index, line in enumerate(lines):
         if _FAILURE.search(line):
             job = _job_of_line(lines, index)
