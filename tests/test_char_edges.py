@@ -7,6 +7,7 @@ from ulox.char import deck as decks
 from ulox.char import logic, model
 from ulox.char.characterise import _table, characterise, edge_figures, leakage_nw, supply_volts
 from ulox.char.measure import MeasureError
+from waveforms import pwl
 
 CASES = Path("tests/cases/char")
 KIT_XOR2 = Path("tests/fixtures/kit_xor2/sky130_fd_sc_hd__xor2_1.spice")
@@ -23,15 +24,6 @@ def inverter_deck(points=((0, 0),), loads=None):
 def xor2_deck():
     spec = decks.cell_spec("sky130_fd_sc_hd__xor2_1", KIT_XOR2, {"X": logic.parse("A ^ B")}, 8.7584)
     return decks.build_deck(spec, TT, points=[(0, 0)])
-
-
-def pwl(corners, at):
-    if at <= corners[0][0]:
-        return corners[0][1]
-    for (x0, y0), (x1, y1) in zip(corners, corners[1:]):
-        if at <= x1:
-            return y0 + (y1 - y0) * (at - x0) / (x1 - x0)
-    return corners[-1][1]
 
 
 def write_leakage(deck, folder):

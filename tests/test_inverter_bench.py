@@ -11,6 +11,7 @@ from ulox.char.deck import models_file
 from ulox.char.measure import MeasureError
 from ulox.char.run import run_deck
 from ulox.study import inverter
+from waveforms import pwl
 
 CASES = Path("tests/cases/inverter")
 NETLIST = Path("tests/cases/char/inverter.spice")
@@ -138,15 +139,6 @@ def write_run(path, case, offsets=(0.0, 0.0, 0.0), last_ns=None, after_stop=None
         lines.append(f"{at * 1e-9:.15e} {pwl(input_corners, at):.15e} {output:.15e} {current:.15e}")
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def pwl(corners, at):
-    if at <= corners[0][0]:
-        return corners[0][1]
-    for (x0, y0), (x1, y1) in zip(corners, corners[1:]):
-        if at <= x1:
-            return y0 + (y1 - y0) * (at - x0) / (x1 - x0)
-    return corners[-1][1]
 
 
 def leak_energy_fj(case, end_ns):
