@@ -47,9 +47,9 @@ def check_markers(job_lines: list[int], deck_path: Path, log_text: str) -> None:
 
     # Refuse a marker of a job that the deck does not have
     for line in lines:
-        if line.startswith("@@job "):
-            field = line.split()[1] if len(line.split()) > 1 else ""
-            if not field.isdigit() or int(field) >= len(job_lines):
+        fields = line.split()
+        if fields[:1] == ["@@job"]:
+            if len(fields) != 2 or not fields[1].isdigit() or int(fields[1]) >= len(job_lines):
                 raise RunError(f"{deck_path}: ngspice printed {line.strip()!r}, and the deck has "
                                f"jobs 0 to {len(job_lines) - 1}")
     for index, line in enumerate(lines):

@@ -109,7 +109,7 @@ def cycle_energy_fj(path: Path, case: Case) -> float:
     time, output = data["time"], data["v(y)"]
     start = START_NS * 1e-9
     middle = (START_NS + case.half_ns) * 1e-9
-    measure.require_run_end(time, case.stop_ns * 1e-9, f"{path}")
+    measure.require_run_end(time, case.stop_ns * 1e-9, str(path))
     end = min(case.stop_ns * 1e-9, time[-1])
 
     # Output at a rail before each input edge and at the end of the cycle
