@@ -22,19 +22,19 @@ why.klayout := KLayout 0.30, used by signoff for DRC
 why.ngspice := ngspice 45, used by the characteriser and by signoff to simulate cells
 why.stdbuf := coreutils stdbuf, which line-buffers ngspice's output for the characteriser
 why.yosys := Yosys, used by signoff and the tests to read Liberty
-why.openroad := OpenROAD, used by the pin-access sweep and by signoff for the routed block
+why.openroad := OpenROAD, used by the pin-access sweep, the block's flow and signoff's routed check
 why.sta := OpenSTA, used by signoff and the tests to read Liberty
 why.iverilog := Icarus Verilog, used by the tests to compile the specify blocks
 why.signoff := the machine's sign-off command
 
 # The steps of `make test` before the sign-off, in this order.
-TEST_STEPS := check-tools venv unit gds tap-corner lef pin-access extract lib verilog
+TEST_STEPS := check-tools venv unit gds tap-corner lef pin-access extract lib verilog block
 
 MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef pin-access docs views extract lib verilog unit signoff test check-tools flexcell-probe tap-corner clean
+.PHONY: all venv gds lef pin-access docs views extract lib verilog platform block unit signoff test check-tools flexcell-probe tap-corner clean
 
 all: venv gds lef extract lib verilog
 
@@ -74,6 +74,19 @@ lib: $(STAMP)
 # Each cell's Verilog with its specify block from the tt Liberty, into build/verilog.
 verilog: $(STAMP)
 	$(PY) -m ulox.build verilog
+
+# Stages the flow's platform, build/platform/ulox7t, from sky130hd with the library's views, and
+# the flow's scripts with the resize and clock tree steps left out.
+platform: $(STAMP)
+	$(PY) -m ulox.platform
+
+# Places and routes ulox_parity on every row cell (block/ulox_block_all.v) with
+# OpenROAD-flow-scripts, one worker a core; block/README.md names the steps left out.
+BLOCK_WORK := build/block/all
+block: platform
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/all.mk) \
+	  WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$$(nproc)
 
 # Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes doc/flexcell-probe.md
 # (about 2 minutes; not part of `make test`).
@@ -128,6 +141,9 @@ check-tools:
 	fi; \
 	if [ ! -f "$(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl" ]; then \
 	  echo "check-tools: $(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl not found (OpenROAD-flow-scripts, whose tracks the pin-access sweep uses; set FLOW_HOME)" >&2; fail=1; \
+	fi; \
+	if [ ! -f "$(FLOW_HOME)/Makefile" ]; then \
+	  echo "check-tools: $(FLOW_HOME)/Makefile not found (OpenROAD-flow-scripts, which places and routes the block; set FLOW_HOME)" >&2; fail=1; \
 	fi; \
 	if [ $$fail -ne 0 ]; then echo "check-tools: failed; install what is named above" >&2; exit 1; fi; \
 	echo "check-tools: $(words $(TOOLS)) tools on PATH ($(TOOLS)) and $(PDK_ROOT)/$(PDK)"
