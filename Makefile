@@ -14,7 +14,7 @@ SIGNOFF_CONFIG := signoff/ulox.toml
 PENDING := signoff/pending
 
 # What check-tools requires on PATH, and what each tool is for.
-TOOLS := python3.11 magic netgen klayout ngspice stdbuf yosys openroad sta iverilog signoff
+TOOLS := python3.11 magic netgen klayout ngspice stdbuf yosys openroad sta iverilog time signoff
 why.python3.11 := Python 3.11, for .venv and the ulox package
 why.magic := Magic 8.3, used for LEF and by signoff
 why.netgen := Netgen 1.5, used by signoff for LVS
@@ -25,6 +25,7 @@ why.yosys := Yosys, used by signoff and the tests to read Liberty
 why.openroad := OpenROAD, used by the pin-access sweep, the block's flow and signoff's routed check
 why.sta := OpenSTA, used by signoff and the tests to read Liberty
 why.iverilog := Icarus Verilog, used by the tests to compile the specify blocks
+why.time := Debian's time, with which OpenROAD-flow-scripts times each step of the block
 why.signoff := the machine's sign-off command
 
 # The steps of `make test` before the sign-off, in this order.

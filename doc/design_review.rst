@@ -36,8 +36,12 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
      - The signed-off block is ulox_block_all, a structural netlist of the same function that
        instantiates every row cell at least once, kept through the flow with dont_touch. The
        synthesised family blocks serve the study only.
-     - Not built yet: ulox_block_all needs ulox_buf_2 and the tie cells (plan step 8). signoff's
-       routed check judges it, and ``ulox:routed:run`` and ``brief:block:all`` stay open.
+     - In part: block/ulox_block_all.v (issue 16) instantiates each of today's row cells, and
+       block/flow/keep.tcl marks its instances dont_touch. In ``make block`` and ``signoff run
+       signoff/ulox.toml`` at commit 6c9f42a the routed check passed every item (the uses of the
+       five cells, LVS, DRC in Magic and KLayout). ulox_buf_2 and the tie cells join the netlist
+       when they are drawn (plan step 8), and ``brief:block:all`` stays open until the kind-block
+       sign-off of the all variant.
    * - D2
      - Staged from sky130hd, floorplan.tcl looks up TIEHI and TIELO cells, global_place runs
        buffer_ports, resize.tcl always runs repair_design, and config.mk names hd buffers. None
@@ -46,7 +50,10 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
      - SKIP_REPAIR_TIE_FANOUT=1, DONT_BUFFER_PORTS=1, SKIP_INCREMENTAL_REPAIR=1,
        ABC_DRIVER_CELL=ulox_inv_1, and a short script of the block's own in place of the resize
        step until ulox_buf_2 exists. The block's report names the steps left out.
-     - Not built yet: the central block (plan step 6), ``brief:block:central``.
+     - block/all.mk sets these, with REMOVE_ABC_BUFFERS=1 in place of the floorplan's timing
+       repair (RSZ-0022, no buffers found), and the staged flow scripts run the no-op
+       block/flow/resize.tcl and cts.tcl. block/README.md names each step left out. ``make
+       block`` at commit 6c9f42a routed with 0 violations in 58 s on 8 cores.
    * - D3
      - The draft's 2-core budget summed to 61 min, and the study ran 4 to 8 times: in
        ``make study``, as signoff's bench at two corners, and again in each F1 fault entry.
@@ -75,8 +82,11 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
      - D is half the in-row pitch: LU.2 less half a tap, rounded down to whole um, so
        D = 14 um. tapcell rounds D down to 30 sites of 0.46 um, so the placed in-row taps stand
        27.6 um apart. The template page derives both numbers.
-     - tests/test_tap_distance.py. The check of the placed taps before routing
-       (``signoff run --early``) comes with the central block (plan step 6).
+     - tests/test_tap_distance.py. ``make platform`` writes the distance into tapcell.tcl from
+       the template (tests/test_platform.py). In ``make block`` at commit 6c9f42a tapcell placed
+       one tap in each R0 row, 13.8 um from the core's left edge (block/README.md). The check of
+       the placed taps before routing (``signoff run --early``) comes with the kind-block
+       sign-off (issue 17).
    * - D6
      - An operating point at tt 27 C: an inverter with A = 0 leaks 1.85 pA at the default gmin
        and 0.047 pA at gmin 1e-15, and the kit's xor2_1 (A = 1, B = 0) 8.39 pA against 0.39 pA.
@@ -235,8 +245,9 @@ four block runs at about 49 min on 2 cores.
      - high: the central block's proof fails
      - The parity tree is its own module, ulox_parity, and the central block is proved against
        it. ulox_block adds the comparator once ulox_nand2_1 and ulox_nor2_1 exist.
-     - Not built yet: the central block (plan step 6). ``brief:block:rtl`` and
-       ``brief:block:central`` stay open.
+     - block/rtl/ulox_parity.sv and block/rtl/ulox_block.sv (issue 16), and the library's
+       block is ulox_parity. The proof against ulox_parity.sv is signoff's rtl check in the
+       kind-block sign-off (issue 17), and ``brief:block:central`` stays open until then.
 
 Fourth round
 ------------
@@ -281,8 +292,9 @@ OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
      - The locked list gains ``block:*``, which the project narrows as it does ``ulox:*``. The
        block puts ulox_inv_1 at every port, which signoff counts as a port buffer.
      - The lock part is in place: signoff/block.limits.toml was copied in with the locked list
-       (commit 3cb228d), and ``signoff lock`` gave LOCK PASS. The port inverters come with the
-       central block (issue 16).
+       (commit 3cb228d), and ``signoff lock`` gave LOCK PASS. block/ulox_block_all.v puts
+       ulox_inv_1 at each of its 17 ports (issue 16). signoff's electrical check judges them in
+       the kind-block sign-off (issue 17).
    * - D20
      - An ODB whose block is ulox_block_all, checked against the top ulox_parity, fails
        placement, routing, timing, DRC, LVS and power ("the layout is of ulox_block_all, and
@@ -290,8 +302,9 @@ OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
      - high: the library's block fails every layout check
      - The structural netlist's module takes the RTL top's name (ulox_parity, later
        ulox_block). ulox_block_all names only its file and run folder.
-     - Not built yet: the central block (issue 16), ``ulox:routed:run`` and
-       ``brief:block:central``.
+     - block/ulox_block_all.v's module is ulox_parity (issue 16). signoff's routed check read
+       its final ODB and GDS at commit 6c9f42a and passed. The layout checks of kind block
+       follow in issue 17.
    * - D21
      - OpenSTA with lib/ulox__tt_027C_1v80.lib alone stops with "Error 453:
        'sky130_fd_sc_hd__buf_4' not found". A Ulox driver fails the kit variant in the same way.

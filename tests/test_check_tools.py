@@ -71,7 +71,7 @@ def check_tools(path: Path, home: Path, pdk_root: Path | None = None,
 
 def test_tools_list_names_every_needed_tool():
     for name in ("python3.11", "magic", "netgen", "klayout", "ngspice", "yosys", "openroad", "sta",
-                 "signoff"):
+                 "time", "signoff"):
         assert name in TOOLS, f"TOOLS in the Makefile lacks {name}"
 
 
@@ -111,3 +111,16 @@ def test_missing_flow_tracks_are_named(tmp_path):
     assert result.returncode != 0, said
     assert f"check-tools: {flow_home}/platforms/sky130hd/make_tracks.tcl not found" in said, said
     assert "not found on PATH" not in said, said
+
+
+def test_missing_flow_makefile_is_named(tmp_path):
+    flow_home = tmp_path / "flow"
+    tracks = flow_home / "platforms" / "sky130hd" / "make_tracks.tcl"
+    tracks.parent.mkdir(parents=True)
+    tracks.write_text("")
+    result = check_tools(bin_folder(tmp_path, set()), tmp_path, flow_home=flow_home)
+    said = result.stdout + result.stderr
+    print(f"checking that a FLOW_HOME without the flow's Makefile is named: {said.strip().splitlines()[0]}")
+    assert result.returncode != 0, said
+    assert f"check-tools: {flow_home}/Makefile not found" in said, said
+    assert "make_tracks.tcl not found" not in said, said

@@ -13,8 +13,8 @@ installs the pinned packages of `pyproject.toml` into it):
     make test     # the tests and the sign-off
 
 `make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `tap-corner`, `lef`,
-`pin-access`, `extract`, `lib`, `verilog`, then `signoff run signoff/ulox.toml`, and prints the rows
-of `signoff/pending` after signoff's verdict.
+`pin-access`, `extract`, `lib`, `verilog`, `block`, then `signoff run signoff/ulox.toml`, and
+prints the time of each step and the rows of `signoff/pending` after signoff's verdict.
 It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` removes `build/`.
 
 ## Tools
@@ -28,9 +28,10 @@ It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` remo
 - ngspice (signoff's simulations)
 - Yosys and OpenSTA (`sta`) (signoff reads the Liberty files with them, and so do the tests)
 - Icarus Verilog (`iverilog`), which the specify tests compile with
-- OpenROAD (the pin-access sweep, and signoff's routed block)
-- OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), whose sky130hd tracks the
-  pin-access sweep uses
+- OpenROAD (the pin-access sweep, the block's flow, and signoff's routed check)
+- OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), which places and routes the
+  block on a platform staged from its sky130hd, and whose sky130hd tracks the pin-access sweep uses
+- `/usr/bin/time` (Debian's `time`), with which OpenROAD-flow-scripts times its steps
 - the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`; `$PDK` is `sky130A`)
 - `signoff`, the machine's sign-off command
 
@@ -155,6 +156,18 @@ signoff's abutment check pairs cells, so `make tap-corner` builds the corner whe
 cell sit diagonally across a shared rail (tests/cases/tap_corner/), and `make test` runs it. The
 flexcell probe takes about 2 minutes and is not part of `make test`. Its page records why the cells are drawn with gdstk and
 not with c4m-flexcell's generator.
+
+## The routed block
+
+signoff's cell checks never place a cell, so the library is also judged by a block that uses every
+row cell: ulox_parity, a 16-bit parity tree, placed and routed by OpenROAD-flow-scripts. signoff's
+routed check requires that its GDS passes the kit's DRC in Magic and KLayout and LVS.
+
+    make platform   # stages the flow's platform, build/platform/ulox7t
+    make block      # places and routes block/ulox_block_all.v in build/block/all (about a minute)
+
+`block/README.md` describes the netlist, the platform, the flow's steps that the library cannot
+serve yet, and the block's figures.
 
 Open items stand in `signoff/pending`, one row each. The answers to the design reviews, with the
 test or run that covers each finding, are in `doc/design_review.rst`.
