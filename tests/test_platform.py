@@ -1,0 +1,228 @@
+"""Platform staging for OpenROAD-flow-scripts."""
+from __future__ import annotations
+
+import functools
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+import ulox.platform as pf
+from ulox import tech
+from ulox.pin_access import SweepError
+from ulox.template import TEMPLATE
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW = ROOT / "block" / "flow"
+TAP = "ulox_tap"
+ROW_CELLS = ("ulox_inv_1", "ulox_xor2_aoi_1")
+LIBERTY = "ulox__tt_027C_1v80.lib"
+TEMPLATES = ("config.mk", "pdn.tcl", "tapcell.tcl")
+LEFT_OVER = re.compile(r"@[^\s@]+@")
+
+
+def write(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def write_config(path: Path, cells: list[str], tap: str | None = TAP) -> Path:
+    lines = ["[library]", f"cells = {json.dumps(cells)}"]
+    if tap:
+        lines.append(f'tap = "{tap}"')
+    return write(path, "\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def kit(tmp_path) -> dict[str, Path]:
+    """Stand-in stock platform, flow scripts, project root and sign-off config."""
+    flow = tmp_path / "flow"
+    stock = flow / "platforms" / "sky130hd"
+
+    # Stock platform, with the RC rules linked from sky130hs as in the kit
+    for name in ("config.mk", "pdn.tcl", "tapcell.tcl", "fastroute.tcl", "lef/sky130_fd_sc_hd.tlef",
+                 "lib/sky130_fd_sc_hd__tt_025C_1v80.lib", *pf.KIT_VIEWS):
+        write(stock / name, f"stock {name}\n")
+    write(flow / "platforms" / "sky130hs" / "rcx_patterns.rules", "stock rules\n")
+    (stock / "rcx_patterns.rules").symlink_to("../sky130hs/rcx_patterns.rules")
+
+    # Flow scripts
+    for name in ("load.tcl", *pf.NO_OP_STEPS):
+        write(flow / "scripts" / name, f"stock {name}\n")
+
+    # Library views
+    root = tmp_path / "root"
+    write(root / "lib" / LIBERTY, "library (ulox) {}\n")
+    write(root / "lef" / "ulox_7t.lef", "SITE ulox_7t\n")
+    for cell in (*ROW_CELLS, TAP):
+        write(root / "cells" / cell / f"{cell}.lef", f"MACRO {cell}\n")
+        write(root / "build" / "gds" / f"{cell}.gds", f"gds {cell}\n")
+
+    config = write_config(tmp_path / "ulox.toml", [ROW_CELLS[0], TAP, ROW_CELLS[1]])
+    return {"stock": stock, "scripts": flow / "scripts", "config": config, "root": root}
+
+
+def stage_with(monkeypatch, kit: dict[str, Path], **changes) -> None:
+    """Make `main` stage from the stand-in instead of the project's own inputs."""
+    monkeypatch.setattr(pf, "stage", functools.partial(pf.stage, **(kit | changes)))
+
+
+# Template filling
+def test_fill_fills_every_placeholder():
+    print("checking that fill replaces every placeholder, each use of one alike")
+    text = pf.fill("a @ONE@ b @TWO@ c @ONE@\n", {"ONE": "1", "TWO": "2"}, "t")
+    assert text == "a 1 b 2 c 1\n"
+
+
+def test_fill_without_value_fails():
+    print("checking that a placeholder without a value is named")
+    with pytest.raises(pf.PlatformError, match="tapcell.tcl: no value for @TWO@"):
+        pf.fill("@ONE@ @TWO@", {"ONE": "1"}, "tapcell.tcl")
+
+
+def test_fill_with_one_value_too_many_fails():
+    print("checking that a value that no placeholder uses is named")
+    with pytest.raises(pf.PlatformError, match="pdn.tcl: no place for THREE"):
+        pf.fill("@ONE@ @TWO@", {"ONE": "1", "TWO": "2", "THREE": "3"}, "pdn.tcl")
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="fill only sees @[A-Z_]+@, so a misspelt placeholder is left in the file")
+def test_fill_with_misspelt_placeholder_fails():
+    print("checking that a misspelt placeholder (@Site@) is refused")
+    with pytest.raises(pf.PlatformError, match="@Site@"):
+        pf.fill("PLACE_SITE = @SITE@\nSC_LEF = @Site@.lef\n", {"SITE": "ulox_7t"}, "config.mk")
+
+
+# Staging from the stand-in
+def test_stage_fills_templates(tmp_path, kit):
+    distance = tech.um(TEMPLATE.tapcell_distance)
+    rail = tech.um(TEMPLATE.met1_rail_width)
+    print(f"checking the staged templates: tapcell distance {distance} um, met1 rail {rail} um")
+    platform = pf.stage(tmp_path / "out", **kit)
+    texts = {name: (platform / name).read_text() for name in TEMPLATES}
+    for name, text in texts.items():
+        assert not LEFT_OVER.search(text), name
+    assert re.search(r"-distance (\S+)", texts["tapcell.tcl"]).group(1) == distance
+    assert re.search(r"-layer \{met1\} -width \{([^}]*)\}", texts["pdn.tcl"]).group(1) == rail
+
+
+def test_stage_resolves_links(tmp_path, kit):
+    print("checking that the linked RC rules are staged as a regular file")
+    rules = pf.stage(tmp_path / "out", **kit) / "rcx_patterns.rules"
+    assert rules.is_file() and not rules.is_symlink()
+    assert rules.read_text() == "stock rules\n"
+
+
+def test_stage_swaps_cell_views(tmp_path, kit):
+    print(f"checking that {', '.join(pf.KIT_VIEWS)} are gone and every Ulox cell's views are in")
+    platform = pf.stage(tmp_path / "out", **kit)
+    for view in pf.KIT_VIEWS:
+        assert not (platform / view).exists(), view
+    for cell in (*ROW_CELLS, TAP):
+        assert (platform / "lef" / f"{cell}.lef").read_text() == f"MACRO {cell}\n"
+        assert (platform / "gds" / f"{cell}.gds").read_text() == f"gds {cell}\n"
+    assert (platform / "lib" / LIBERTY).is_file()
+
+
+def test_stage_replaces_flow_steps(tmp_path, kit):
+    print(f"checking that the staged {' and '.join(pf.NO_OP_STEPS)} are block/flow's")
+    pf.stage(tmp_path / "out", **kit)
+    scripts = tmp_path / "out" / "scripts"
+    for name in pf.NO_OP_STEPS:
+        assert (scripts / name).read_text() == (FLOW / name).read_text(), name
+    assert (scripts / "load.tcl").read_text() == "stock load.tcl\n"
+
+
+# Missing and garbled inputs
+@pytest.mark.parametrize("folder", ["platforms/sky130hd", "scripts"])
+def test_missing_flow_folder_fails(tmp_path, kit, monkeypatch, folder):
+    print(f"checking that a FLOW_HOME without {folder} fails")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    stand_in = tmp_path / "flow" / folder
+    stand_in.rename(tmp_path / "moved")
+    with pytest.raises(pf.PlatformError, match=re.escape(f"not found: {stand_in}")):
+        pf.stage(tmp_path / "out", config=kit["config"], root=kit["root"])
+
+
+@pytest.mark.parametrize("view", [f"build/gds/{TAP}.gds", f"cells/{ROW_CELLS[1]}/{ROW_CELLS[1]}.lef",
+                                  "lef/ulox_7t.lef", f"lib/{LIBERTY}"])
+def test_missing_view_fails(tmp_path, kit, view):
+    print(f"checking that a missing {view} fails")
+    missing = kit["root"] / view
+    missing.unlink()
+    with pytest.raises(pf.PlatformError, match=re.escape(f"not found: {missing}")):
+        pf.stage(tmp_path / "out", **kit)
+    assert not (tmp_path / "out").exists()
+
+
+def test_config_without_tap_fails(tmp_path, kit):
+    print("checking that a config with no [library] tap fails")
+    write_config(kit["config"], [*ROW_CELLS, TAP], tap=None)
+    with pytest.raises(pf.PlatformError, match=r"no \[library\] tap"):
+        pf.stage(tmp_path / "out", **kit)
+
+
+@pytest.mark.xfail(strict=True, raises=SweepError,
+                   reason="row_cells raises SweepError, which stage passes on as it is")
+def test_config_without_cells_fails(tmp_path, kit):
+    print("checking that a config with no [library] cells fails")
+    write_config(kit["config"], [])
+    with pytest.raises(pf.PlatformError, match=r"no \[library\] cells"):
+        pf.stage(tmp_path / "out", **kit)
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="stage copies the stock platform without checking the files that the "
+                          "staged config.mk names, such as its TECH_LEF")
+def test_stock_without_tech_lef_fails(tmp_path, kit):
+    print("checking that a stock platform without its tech LEF fails")
+    (kit["stock"] / "lef" / "sky130_fd_sc_hd.tlef").unlink()
+    with pytest.raises(pf.PlatformError, match="sky130_fd_sc_hd.tlef"):
+        pf.stage(tmp_path / "out", **kit)
+
+
+# Command line
+def test_main_reports_missing_stock(tmp_path, monkeypatch, capsys):
+    with capsys.disabled():
+        print("checking that main reports a missing stock platform and returns 1")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    code = pf.main(["--out", str(tmp_path / "out")])
+    said = capsys.readouterr().err
+    assert code == 1
+    assert said.startswith("platform: ") and str(tmp_path / "platforms" / "sky130hd") in said
+
+
+def test_main_reports_garbled_config(tmp_path, kit, monkeypatch, capsys):
+    with capsys.disabled():
+        print("checking that main reports a config that is not TOML and returns 1")
+    kit["config"].write_text("[library\ncells = \n")
+    stage_with(monkeypatch, kit)
+    assert pf.main(["--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err.startswith("platform: ")
+
+
+@pytest.mark.xfail(strict=True, raises=SweepError,
+                   reason="main catches PlatformError, OSError and ValueError, and not SweepError")
+def test_main_reports_config_without_cells(tmp_path, kit, monkeypatch, capsys):
+    with capsys.disabled():
+        print("checking that main reports a config with no [library] cells and returns 1")
+    write_config(kit["config"], [])
+    stage_with(monkeypatch, kit)
+    assert pf.main(["--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err.startswith("platform: ")
+
+
+# The kit's own sky130hd
+def test_stage_from_flow_home(tmp_path, kit):
+    stock = pf.flow_home() / "platforms" / pf.STOCK
+    print(f"checking a platform staged from {stock}")
+    platform = pf.stage(tmp_path / "out", config=kit["config"], root=kit["root"])
+    settings = dict(re.findall(r"^export (\w+) \??= (.*)$", (platform / "config.mk").read_text(), re.M))
+    assert settings["PLACE_SITE"] == "ulox_7t"
+    assert settings["TAP_CELL_NAME"] == TAP
+    assert (platform / "rcx_patterns.rules").is_file()
+    assert not (platform / "rcx_patterns.rules").is_symlink()
+    assert (platform / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib").is_file()
