@@ -10,7 +10,6 @@ import pytest
 
 import ulox.platform as pf
 from ulox import tech
-from ulox.pin_access import SweepError
 from ulox.template import TEMPLATE
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,9 +41,9 @@ def kit(tmp_path) -> dict[str, Path]:
     stock = flow / "platforms" / "sky130hd"
 
     # Stock platform, with the RC rules linked from sky130hs as in the kit
-    for name in ("config.mk", "pdn.tcl", "tapcell.tcl", "fastroute.tcl", "lef/sky130_fd_sc_hd.tlef",
-                 "lib/sky130_fd_sc_hd__tt_025C_1v80.lib", *pf.KIT_VIEWS):
-        write(stock / name, f"stock {name}\n")
+    for name in ("pdn.tcl", "tapcell.tcl", *pf.STOCK_FILES, *pf.KIT_VIEWS):
+        if name != "rcx_patterns.rules":
+            write(stock / name, f"stock {name}\n")
     write(flow / "platforms" / "sky130hs" / "rcx_patterns.rules", "stock rules\n")
     (stock / "rcx_patterns.rules").symlink_to("../sky130hs/rcx_patterns.rules")
 
@@ -88,8 +87,6 @@ def test_fill_with_one_value_too_many_fails():
         pf.fill("@ONE@ @TWO@", {"ONE": "1", "TWO": "2", "THREE": "3"}, "pdn.tcl")
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="fill only sees @[A-Z_]+@, so a misspelt placeholder is left in the file")
 def test_fill_with_misspelt_placeholder_fails():
     print("checking that a misspelt placeholder (@Site@) is refused")
     with pytest.raises(pf.PlatformError, match="@Site@"):
@@ -165,8 +162,6 @@ def test_config_without_tap_fails(tmp_path, kit):
         pf.stage(tmp_path / "out", **kit)
 
 
-@pytest.mark.xfail(strict=True, raises=SweepError,
-                   reason="row_cells raises SweepError, which stage passes on as it is")
 def test_config_without_cells_fails(tmp_path, kit):
     print("checking that a config with no [library] cells fails")
     write_config(kit["config"], [])
@@ -174,14 +169,19 @@ def test_config_without_cells_fails(tmp_path, kit):
         pf.stage(tmp_path / "out", **kit)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="stage copies the stock platform without checking the files that the "
-                          "staged config.mk names, such as its TECH_LEF")
 def test_stock_without_tech_lef_fails(tmp_path, kit):
     print("checking that a stock platform without its tech LEF fails")
     (kit["stock"] / "lef" / "sky130_fd_sc_hd.tlef").unlink()
     with pytest.raises(pf.PlatformError, match="sky130_fd_sc_hd.tlef"):
         pf.stage(tmp_path / "out", **kit)
+
+
+def test_stock_without_kit_cell_lef_fails(tmp_path, kit):
+    print("checking that a stock platform whose cell LEF is missing fails, so no kit view stays")
+    (kit["stock"] / pf.KIT_VIEWS[0]).unlink()
+    with pytest.raises(pf.PlatformError, match="sky130_fd_sc_hd_merged.lef"):
+        pf.stage(tmp_path / "out", **kit)
+    assert not (tmp_path / "out").exists()
 
 
 # Command line
@@ -204,8 +204,6 @@ def test_main_reports_garbled_config(tmp_path, kit, monkeypatch, capsys):
     assert capsys.readouterr().err.startswith("platform: ")
 
 
-@pytest.mark.xfail(strict=True, raises=SweepError,
-                   reason="main catches PlatformError, OSError and ValueError, and not SweepError")
 def test_main_reports_config_without_cells(tmp_path, kit, monkeypatch, capsys):
     with capsys.disabled():
         print("checking that main reports a config with no [library] cells and returns 1")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from ulox import tech
 from ulox.build import typical_liberty
-from ulox.pin_access import CONFIG, row_cells
+from ulox.pin_access import CONFIG, SweepError, row_cells
 from ulox.template import SITE_NAME, TEMPLATE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,11 @@ NO_OP_STEPS = ("resize.tcl", "cts.tcl")
 
 # Views of the stock cells, which a Ulox block never places
 KIT_VIEWS = ("lef/sky130_fd_sc_hd_merged.lef", "gds/sky130_fd_sc_hd.gds")
-PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
+# Stock files that the staged platform reads, among them the kit's Liberty for the ports' driver
+STOCK_FILES = ("config.mk", "lef/sky130_fd_sc_hd.tlef", "lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+               "make_tracks.tcl", "fastroute.tcl", "setRC.tcl", "rcx_patterns.rules", "fill.json",
+               "sky130hd.lyt", "sky130hd.lyp")
+PLACEHOLDER = re.compile(r"@(\w+)@")
 
 
 class PlatformError(Exception):
@@ -80,9 +84,15 @@ def stage(out: Path = BUILD / "platform", *, stock: Path | None = None,
         if not folder.is_dir():
             raise PlatformError(f"{what} not found: {folder} (set FLOW_HOME)")
 
+    for name in (*STOCK_FILES, *KIT_VIEWS):
+        _require(stock / name, "stock platform file")
+
     # Library cells and views
     tap = _tap_cell(config)
-    cells = [*row_cells(config), tap]
+    try:
+        cells = [*row_cells(config), tap]
+    except SweepError as error:
+        raise PlatformError(str(error)) from None
     liberty = typical_liberty(root / "lib")
     views = {f"lef/{SITE_NAME}.lef": _require(root / "lef" / f"{SITE_NAME}.lef", "site LEF"),
              f"lib/{liberty.name}": _require(liberty, "Liberty")}
@@ -101,7 +111,7 @@ def stage(out: Path = BUILD / "platform", *, stock: Path | None = None,
         shutil.rmtree(platform)
     shutil.copytree(stock, platform, symlinks=False)
     for view in KIT_VIEWS:
-        (platform / view).unlink(missing_ok=True)
+        (platform / view).unlink()
     (platform / "config.mk").unlink()
     for name, text in filled.items():
         (platform / name).write_text(text)

@@ -106,5 +106,8 @@ the R0 row below it and its p-well with the R0 row above it.
 | detailed route | 0 violations |
 | wall time | 58 s |
 
+The netlist's cells cover 17 x 3.2844 + 10 x 7.6636 + 5 x 9.8532 = 181.737 um2 by their LEF
+sizes, which is the instance area that the floorplan reports.
+
 signoff's routed check on that block passed every item: the uses of the five cells, LVS (184
 devices match) and DRC in Magic and KLayout.
