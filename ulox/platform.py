@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 from ulox import tech
@@ -86,6 +87,7 @@ def stage(out: Path = BUILD / "platform", *, stock: Path | None = None,
 
     for name in (*STOCK_FILES, *KIT_VIEWS):
         _require(stock / name, "stock platform file")
+    no_ops = {name: _require(FLOW_SCRIPTS / name, "flow script") for name in NO_OP_STEPS}
 
     # Library cells and views
     tap = _tap_cell(config)
@@ -112,7 +114,6 @@ def stage(out: Path = BUILD / "platform", *, stock: Path | None = None,
     shutil.copytree(stock, platform, symlinks=False)
     for view in KIT_VIEWS:
         (platform / view).unlink()
-    (platform / "config.mk").unlink()
     for name, text in filled.items():
         (platform / name).write_text(text)
     for name, source in views.items():
@@ -123,13 +124,12 @@ def stage(out: Path = BUILD / "platform", *, stock: Path | None = None,
     if staged_scripts.exists():
         shutil.rmtree(staged_scripts)
     shutil.copytree(scripts, staged_scripts, symlinks=False)
-    for name in NO_OP_STEPS:
-        shutil.copyfile(_require(FLOW_SCRIPTS / name, "flow script"), staged_scripts / name)
+    for name, source in no_ops.items():
+        shutil.copyfile(source, staged_scripts / name)
     return platform
 
 
 def _tap_cell(config: Path) -> str:
-    import tomllib
     tap = tomllib.loads(Path(config).read_text()).get("library", {}).get("tap")
     if not tap:
         raise PlatformError(f"{config}: no [library] tap")
