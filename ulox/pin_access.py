@@ -30,9 +30,12 @@ def kit_tech_lef() -> Path:
     return tech.pdk_path() / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
 
 
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", FLOW_HOME_DEFAULT))
+
+
 def platform_tracks() -> Path:
-    flow_home = Path(os.environ.get("FLOW_HOME", FLOW_HOME_DEFAULT))
-    return flow_home / "platforms" / "sky130hd" / "make_tracks.tcl"
+    return flow_home() / "platforms" / "sky130hd" / "make_tracks.tcl"
 
 
 class SweepError(Exception):
@@ -357,8 +360,13 @@ def row_cells(config: Path = CONFIG) -> list[str]:
         cells = library_cells(config)
     except ValueError as error:
         raise SweepError(str(error)) from None
-    tap = tomllib.loads(Path(config).read_text()).get("library", {}).get("tap")
+    tap = library_tap(config)
     return [cell for cell in cells if cell != tap]
+
+
+def library_tap(config: Path = CONFIG) -> str | None:
+    """The library's well tap, if the configuration names one."""
+    return tomllib.loads(Path(config).read_text()).get("library", {}).get("tap")
 
 
 def report(result: Result) -> list[str]:

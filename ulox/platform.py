@@ -2,23 +2,20 @@
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import sys
-import tomllib
 from pathlib import Path
 
 from ulox import tech
 from ulox.build import typical_liberty
-from ulox.pin_access import CONFIG, SweepError, row_cells
+from ulox.pin_access import CONFIG, SweepError, flow_home, library_tap, row_cells
 from ulox.template import SITE_NAME, TEMPLATE
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 PLATFORM = "ulox7t"
 STOCK = "sky130hd"
-FLOW_HOME_DEFAULT = "/opt/orfs/flow"
 TEMPLATES = ROOT / "block" / "platform"
 FLOW_SCRIPTS = ROOT / "block" / "flow"
 NO_OP_STEPS = ("resize.tcl", "cts.tcl")
@@ -34,10 +31,6 @@ PLACEHOLDER = re.compile(r"@(\w+)@")
 
 class PlatformError(Exception):
     """An input that the platform cannot be staged from."""
-
-
-def flow_home() -> Path:
-    return Path(os.environ.get("FLOW_HOME", FLOW_HOME_DEFAULT))
 
 
 def fill(text: str, values: dict[str, str], name: str) -> str:
@@ -90,7 +83,9 @@ def stage(out: Path = BUILD / "platform", *, stock: Path | None = None,
     no_ops = {name: _require(FLOW_SCRIPTS / name, "flow script") for name in NO_OP_STEPS}
 
     # Library cells and views
-    tap = _tap_cell(config)
+    tap = library_tap(config)
+    if not tap:
+        raise PlatformError(f"{config}: no [library] tap")
     try:
         cells = [*row_cells(config), tap]
     except SweepError as error:
@@ -127,13 +122,6 @@ def stage(out: Path = BUILD / "platform", *, stock: Path | None = None,
     for name, source in no_ops.items():
         shutil.copyfile(source, staged_scripts / name)
     return platform
-
-
-def _tap_cell(config: Path) -> str:
-    tap = tomllib.loads(Path(config).read_text()).get("library", {}).get("tap")
-    if not tap:
-        raise PlatformError(f"{config}: no [library] tap")
-    return tap
 
 
 def main(argv: list[str] | None = None) -> int:
