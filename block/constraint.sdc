@@ -1,5 +1,5 @@
 # Ulox block constraints
-# The block is combinational, so a virtual clock times its ports.
+# The block holds no register, so a virtual clock sets the budget from input ports to output ports.
 create_clock -name vclk -period 3.0
 set_clock_uncertainty -setup 0.1 [get_clocks vclk]
 set_clock_uncertainty -hold 0.05 [get_clocks vclk]
@@ -9,10 +9,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # Port budgets
-set_input_delay -clock vclk -max 0.2 [all_inputs]
-set_input_delay -clock vclk -min 0.0 [all_inputs]
-set_output_delay -clock vclk -max 0.2 [all_outputs]
-set_output_delay -clock vclk -min 0.0 [all_outputs]
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival vclk]
+set_input_delay {*}$outside -max 0.2 [all_inputs]
+set_input_delay {*}$outside -min 0.0 [all_inputs]
+set_output_delay {*}$outside -max 0.2 [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # Derates
 set_timing_derate -early 0.95
