@@ -15,6 +15,39 @@ passes the kit's DRC in Magic and KLayout and LVS.
 Both are combinational and are read with Yosys's `read_slang`. ulox_block adds an 8-bit equality
 comparator to the parity tree, and is placed once the library has ulox_nand2_1 and ulox_nor2_1.
 
+## Testbench
+
+The testbench `tb/ulox_parity_tb.sv` (top ulox_parity_tb) places ulox_parity once as `dut` and
+compares `parity` with a model of its own, which toggles a bit for every one in the word and so
+does not use the reduction operator of the RTL. Each word is held for 1 ns before the comparison,
+which is enough for the zero-delay cells of the gate-level runs. The words are applied in this
+order:
+
+| phase | words |
+|---|---|
+| walking ones | 0000, then a single one in each of the 16 bits |
+| walking zeros | FFFF, then a single zero in each of the 16 bits |
+| single-bit flips | 0000, FFFF, A5C3 and 7B3D, each followed by the word with one of its bits flipped, for every bit |
+| random words | 1000 words from a 32-bit xorshift generator that starts from `+seed=` (default 1) |
+
+The testbench prints its count of checks and mismatches after each phase, and the first eight
+mismatches as they occur. Its last line is `BENCH PASS`, or `BENCH FAIL` with the number of
+mismatches. A watchdog prints `BENCH FAIL` and ends the run if it has not finished after 100 us of
+simulated time. The runs and their plusargs are set by the bench entry of `designs/ulox_parity.json`,
+which holds a single run (`+seed=1`).
+
+signoff builds the testbench with Verilator and runs it from the root of the repository. To run it
+alone, enter:
+
+    signoff run signoff/block.toml --only bench
+
+signoff's coverage and mutant checks use the same runs, and you can run them without a routed
+block:
+
+    signoff run signoff/block.toml --only bench,coverage,mutants
+
+The RTL has no procedure or branch, so coverage is measured as toggles of `d` and `parity`.
+
 ## Structural netlist
 
 ABC cannot map a library of XOR2, XNOR2 and INV cells alone, so the routed block is the structural
