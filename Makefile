@@ -81,13 +81,19 @@ verilog: $(STAMP)
 platform: $(STAMP)
 	$(PY) -m ulox.platform
 
-# Places and routes ulox_parity on every row cell (block/ulox_block_all.v) with
-# OpenROAD-flow-scripts, one worker a core; block/README.md names the steps left out.
-BLOCK_WORK := build/block/all
+# Places and routes ulox_parity with OpenROAD-flow-scripts: FAMILY=all (the default) on every row
+# cell (block/ulox_block_all.v), FAMILY=kit on stock sky130hd from the RTL. block/README.md names
+# the steps left out. The flow runs on BLOCK_CORES threads whatever the machine, so that the layout,
+# and the figures that runs/signoff.csv records, are the same on 2 cores and on 8.
+FAMILY ?= all
+FAMILIES := all kit
+BLOCK_CORES := 2
+BLOCK_WORK = build/block/$(FAMILY)
 block: platform
+	@case " $(FAMILIES) " in *" $(FAMILY) "*) ;; *) echo "block: FAMILY=$(FAMILY) is none of $(FAMILIES)" >&2; exit 1;; esac
 	rm -rf $(BLOCK_WORK)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/all.mk) \
-	  WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$$(nproc)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/$(FAMILY).mk) \
+	  WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(BLOCK_CORES)
 
 # Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes doc/flexcell-probe.md
 # (about 2 minutes; not part of `make test`).

@@ -9,12 +9,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # Port budgets
-source /opt/signoff/sdc.tcl
-set outside [at_mean_arrival vclk]
-set_input_delay {*}$outside -max 0.2 [all_inputs]
-set_input_delay {*}$outside -min 0.0 [all_inputs]
-set_output_delay {*}$outside -max 0.2 [all_outputs]
-set_output_delay {*}$outside -min 0.0 [all_outputs]
+# The budgets count from the virtual clock's own edge. There is no register whose mean clock arrival
+# could move them, and signoff's at_mean_arrival stops on a virtual clock.
+set_input_delay -clock vclk -max 0.2 [all_inputs]
+set_input_delay -clock vclk -min 0.0 [all_inputs]
+set_output_delay -clock vclk -max 0.2 [all_outputs]
+set_output_delay -clock vclk -min 0.0 [all_outputs]
 
 # Derates
 set_timing_derate -early 0.95

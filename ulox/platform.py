@@ -27,6 +27,15 @@ STOCK_FILES = ("config.mk", "lef/sky130_fd_sc_hd.tlef", "lib/sky130_fd_sc_hd__tt
                "make_tracks.tcl", "fastroute.tcl", "setRC.tcl", "rcx_patterns.rules", "fill.json",
                "sky130hd.lyt", "sky130hd.lyp")
 PLACEHOLDER = re.compile(r"@(\w+)@")
+KIT_GRID = "kit"
+KIT_LIBERTY = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+KIT_PREFIX = "sky130_fd_sc_hd__"
+# Kit cells that the reference block may use: the families' functions and drives, and the flow's own
+KIT_FUNCTION_SET = ("inv_1", "buf_2", "nand2_1", "nor2_1", "xor2_1", "xor2_2", "xnor2_1", "conb_1")
+KIT_FLOW_CELLS = re.compile(r"(tapvpwrvgnd_1|fill_\d+|decap_\d+|diode_2)")
+LIBERTY_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)", re.M)
+FOLLOWPINS = re.compile(r"^\s*add_pdn_stripe\b(?=.*-followpins)(?=.*-layer\s+\{?met1\}?)"
+                        r".*-width\s+\{?([0-9.]+)\}?", re.M)
 
 
 class PlatformError(Exception):
@@ -124,17 +133,60 @@ def stage(out: Path = BUILD / "platform", *, stock: Path | None = None,
     return platform
 
 
+def kit_rail_width(pdn: Path) -> str:
+    """The met1 followpin width of a stock pdn.tcl, as written there."""
+    widths = FOLLOWPINS.findall(_require(pdn, "stock grid").read_text())
+    if len(widths) != 1:
+        raise PlatformError(f"{pdn}: {len(widths)} met1 followpin stripes, not one")
+    return widths[0]
+
+
+def kit_dont_use(liberty: Path) -> list[str]:
+    """Every cell of the kit's Liberty outside the function set and the flow's own cells."""
+    cells = LIBERTY_CELL.findall(_require(liberty, "kit Liberty").read_text())
+    if not cells:
+        raise PlatformError(f"{liberty}: no cell")
+    missing = [name for name in KIT_FUNCTION_SET if KIT_PREFIX + name not in cells]
+    if missing:
+        raise PlatformError(f"{liberty}: no {', '.join(KIT_PREFIX + name for name in missing)}")
+    kept = {KIT_PREFIX + name for name in KIT_FUNCTION_SET}
+    return sorted(cell for cell in set(cells) if cell not in kept and not (
+        cell.startswith(KIT_PREFIX) and KIT_FLOW_CELLS.fullmatch(cell[len(KIT_PREFIX):])))
+
+
+def stage_kit_grid(out: Path = BUILD / "platform", *, stock: Path | None = None) -> Path:
+    """The library's power grid for the kit's cells on stock sky130hd, at the kit's rail width, and
+    the kit's cells that the reference leaves unused."""
+    stock = stock or flow_home() / "platforms" / STOCK
+    width = kit_rail_width(stock / "pdn.tcl")
+    text = fill(_require(TEMPLATES / "pdn.tcl", "platform template").read_text(), {"RAIL_WIDTH": width},
+                "pdn.tcl")
+    dont_use = kit_dont_use(stock / KIT_LIBERTY)
+    folder = out / KIT_GRID
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pdn.tcl").write_text(text)
+    lines = [f"# Kit cells that the reference block leaves unused, written by python -m ulox.platform",
+             f"# from {stock / KIT_LIBERTY}: all but {', '.join(KIT_FUNCTION_SET)} and the flow's",
+             "# tap, fill, decap and diode cells.",
+             "export DONT_USE_CELLS += \\",
+             *(f"    {cell} \\" for cell in dont_use[:-1]), f"    {dont_use[-1]}", ""]
+    (folder / "dont_use.mk").write_text("\n".join(lines))
+    return folder / "pdn.tcl"
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ulox.platform")
     ap.add_argument("--out", type=Path, default=BUILD / "platform")
     args = ap.parse_args(argv)
     try:
         platform = stage(args.out)
+        kit_grid = stage_kit_grid(args.out)
     except (PlatformError, OSError, ValueError) as error:
         print(f"platform: {error}", file=sys.stderr)
         return 1
     print(f"platform: staged {platform} from {flow_home() / 'platforms' / STOCK}, "
           f"scripts in {args.out / 'scripts'} ({', '.join(NO_OP_STEPS)} left out)")
+    print(f"platform: staged {kit_grid} and {kit_grid.with_name('dont_use.mk')} for the kit's cells")
     return 0
 
 
