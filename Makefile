@@ -11,6 +11,7 @@ PY := $(VENV)/bin/python
 # Written once the install has finished; the venv is made anew when pyproject.toml changes.
 STAMP := $(VENV)/.ulox-installed
 SIGNOFF_CONFIG := signoff/ulox.toml
+BLOCK_CONFIG := signoff/block.toml
 PENDING := signoff/pending
 
 # What check-tools requires on PATH, and what each tool is for.
@@ -29,13 +30,13 @@ why.time := Debian's time, with which OpenROAD-flow-scripts times each step of t
 why.signoff := the machine's sign-off command
 
 # The steps of `make test` before the sign-off, in this order.
-TEST_STEPS := check-tools venv unit gds tap-corner lef pin-access extract lib verilog block
+TEST_STEPS := check-tools venv unit gds tap-corner lef pin-access extract lib verilog blocks
 
 MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef pin-access docs views extract lib verilog platform block unit signoff test check-tools flexcell-probe tap-corner clean
+.PHONY: all venv gds lef pin-access docs views extract lib verilog platform block blocks flow unit signoff test check-tools flexcell-probe tap-corner clean
 
 all: venv gds lef extract lib verilog
 
@@ -82,18 +83,24 @@ platform: $(STAMP)
 	$(PY) -m ulox.platform
 
 # Places and routes ulox_parity with OpenROAD-flow-scripts: FAMILY=all (the default) on every row
-# cell (block/ulox_block_all.v), FAMILY=kit on stock sky130hd from the RTL. block/README.md names
-# the steps left out. The flow runs on BLOCK_CORES threads whatever the machine, so that the layout,
-# and the figures that runs/signoff.csv records, are the same on 2 cores and on 8.
+# cell (block/ulox_block_all.v), FAMILY=kit on stock sky130hd from the RTL; `make blocks` runs
+# every family. block/README.md names the steps left out. The flow runs on BLOCK_CORES threads
+# whatever the machine, so that the layout, and the figures that runs/signoff.csv records, are the
+# same on 2 cores and on 8.
 FAMILY ?= all
 FAMILIES := all kit
 BLOCK_CORES := 2
-BLOCK_WORK = build/block/$(FAMILY)
 block: platform
-	@case " $(FAMILIES) " in *" $(FAMILY) "*) ;; *) echo "block: FAMILY=$(FAMILY) is none of $(FAMILIES)" >&2; exit 1;; esac
-	rm -rf $(BLOCK_WORK)
+	@$(MAKE) flow FAMILY=$(FAMILY)
+
+blocks: platform
+	@for f in $(FAMILIES); do $(MAKE) flow FAMILY=$$f || exit $$?; done
+
+flow:
+	@case " $(FAMILIES) " in *" $(FAMILY) "*) ;; *) echo "flow: FAMILY=$(FAMILY) is none of $(FAMILIES)" >&2; exit 1;; esac
+	rm -rf build/block/$(FAMILY)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/$(FAMILY).mk) \
-	  WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(BLOCK_CORES)
+	  WORK_HOME=$(abspath build/block/$(FAMILY)) NUM_CORES=$(BLOCK_CORES)
 
 # Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes doc/flexcell-probe.md
 # (about 2 minutes; not part of `make test`).
@@ -109,19 +116,25 @@ tap-corner: $(STAMP)
 unit: $(STAMP)
 	$(PY) -m pytest -q tests
 
-# signoff run prints its verdict last; the rows of signoff/pending follow it. Exits with
-# signoff's status (0 PASS or OPEN, 1 FAIL, 2 ERROR); make itself then exits 2 for any non-zero.
+# The library's sign-off, then the block's for each family. Each signoff run prints its verdict
+# last, and the rows of signoff/pending follow them all. Exits with the worst status (0 PASS or
+# OPEN, 1 FAIL, 2 ERROR); make itself then exits 2 for any non-zero.
 signoff:
-	@t0=$$(date +%s); status=0; \
-	signoff run $(SIGNOFF_CONFIG) || status=$$?; \
-	took=$$(( $$(date +%s) - t0 )); \
+	@status=0; \
+	run() { \
+	  t0=$$(date +%s); rc=0; signoff run "$$@" || rc=$$?; \
+	  echo "signoff: signoff run $$* took $$(( $$(date +%s) - t0 )) s, exit $$rc"; \
+	  if [ $$rc -gt $$status ]; then status=$$rc; fi; \
+	}; \
+	run $(SIGNOFF_CONFIG); \
+	for f in $(FAMILIES); do run $(BLOCK_CONFIG) -D family=$$f; done; \
 	if [ -f $(PENDING) ]; then \
 	  rows=$$(grep -v -E '^[[:space:]]*(#|$$)' $(PENDING) || true); \
 	  n=$$(printf '%s' "$$rows" | grep -c . || true); \
-	  echo "$(PENDING): $$n open rows (signoff run: $$took s, exit $$status)"; \
+	  echo "$(PENDING): $$n open rows"; \
 	  if [ -n "$$rows" ]; then printf '%s\n' "$$rows"; fi; \
 	else \
-	  echo "$(PENDING): no such file, so no open rows (signoff run: $$took s, exit $$status)"; \
+	  echo "$(PENDING): no such file, so no open rows"; \
 	fi; \
 	exit $$status
 

@@ -224,3 +224,63 @@ def test_stage_from_flow_home(tmp_path, kit):
     assert (platform / "rcx_patterns.rules").is_file()
     assert not (platform / "rcx_patterns.rules").is_symlink()
     assert (platform / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib").is_file()
+
+
+# The kit variant's grid and cell set
+STOCK_GRID = """add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -pitch {5.44} -offset {0} -followpins
+add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {27.140} -offset {13.570}
+"""
+KIT_CELLS = [pf.KIT_PREFIX + name for name in pf.KIT_FUNCTION_SET]
+
+
+def write_liberty(path: Path, cells: list[str]) -> Path:
+    return write(path, "library (kit) {\n" + "".join(f'  cell ("{c}") {{\n  }}\n' for c in cells) + "}\n")
+
+
+def test_kit_rail_width_reads_followpins(tmp_path):
+    print("checking that the met1 followpin width is read from a stock pdn.tcl")
+    assert pf.kit_rail_width(write(tmp_path / "pdn.tcl", STOCK_GRID)) == "0.48"
+
+
+@pytest.mark.parametrize("text", ["", STOCK_GRID + STOCK_GRID.splitlines()[0] + "\n",
+                                  STOCK_GRID.replace("met1", "met2")])
+def test_kit_rail_width_needs_one_met1_followpin(tmp_path, text):
+    print("checking that a grid with no met1 followpins, or two, fails")
+    with pytest.raises(pf.PlatformError, match="followpin"):
+        pf.kit_rail_width(write(tmp_path / "pdn.tcl", text))
+
+
+def test_kit_rail_width_missing_file_fails(tmp_path):
+    with pytest.raises(pf.PlatformError, match="not found"):
+        pf.kit_rail_width(tmp_path / "pdn.tcl")
+
+
+def test_kit_dont_use_keeps_function_set_and_flow_cells(tmp_path):
+    print("checking that the kit's dont-use list spares the function set and the flow's cells")
+    flow_cells = [pf.KIT_PREFIX + name for name in ("tapvpwrvgnd_1", "fill_1", "decap_12", "diode_2")]
+    unused = [pf.KIT_PREFIX + name for name in ("buf_4", "xnor2_2", "nand4_1", "clkdlybuf4s50_1", "diode_4")]
+    liberty = write_liberty(tmp_path / "kit.lib", [*unused, *KIT_CELLS, *flow_cells])
+    assert pf.kit_dont_use(liberty) == sorted(unused)
+
+
+def test_kit_dont_use_without_a_kept_cell_fails(tmp_path):
+    liberty = write_liberty(tmp_path / "kit.lib", [c for c in KIT_CELLS if not c.endswith("xnor2_1")])
+    with pytest.raises(pf.PlatformError, match="xnor2_1"):
+        pf.kit_dont_use(liberty)
+
+
+@pytest.mark.parametrize("text", ["", "library (kit) {\n  cel (x) {}\n}\n"])
+def test_kit_dont_use_without_cells_fails(tmp_path, text):
+    with pytest.raises(pf.PlatformError, match="no cell"):
+        pf.kit_dont_use(write(tmp_path / "kit.lib", text))
+
+
+def test_stage_kit_grid_from_flow_home(tmp_path):
+    stock = pf.flow_home() / "platforms" / pf.STOCK
+    print(f"checking the kit variant's grid and cell set staged from {stock}")
+    grid = pf.stage_kit_grid(tmp_path / "out")
+    assert "-layer {met1} -width {0.48} -followpins" in grid.read_text()
+    assert not LEFT_OVER.search(grid.read_text())
+    listed = re.findall(r"^\s+(sky130_fd_sc_hd__\w+)", (grid.parent / "dont_use.mk").read_text(), re.M)
+    assert "sky130_fd_sc_hd__buf_4" in listed and "sky130_fd_sc_hd__xnor2_2" in listed
+    assert not set(KIT_CELLS) & set(listed)
