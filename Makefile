@@ -67,12 +67,12 @@ views: $(STAMP)
 extract:
 	signoff extract $(SIGNOFF_CONFIG)
 
-# Characterises every cell at the locked corners into build/lib, with one ngspice worker a core;
-# prints the CPU seconds of each cell and corner.
+# Characterises every cell at the locked corners and those that signoff/ulox.toml adds into
+# build/lib, with one ngspice worker a core; prints the CPU seconds of each cell and corner.
 lib: $(STAMP)
 	$(PY) -m ulox.char library
 
-# Each cell's Verilog with its specify block from the tt Liberty, into build/verilog.
+# Each cell's Verilog with its specify block from the tt_027C_1v80 Liberty, into build/verilog.
 verilog: $(STAMP)
 	$(PY) -m ulox.build verilog
 

@@ -7,12 +7,14 @@ import pytest
 from ulox.char import deck as decks
 from ulox.char import library as libraries
 from ulox.char import logic, model
-from ulox.char.library import corner_name, lef_area, library_cells, limits_corners, parse_corner
+from ulox.char.library import (corner_name, lef_area, library_cells, library_corners, limits_corners,
+                               parse_corner)
 from ulox.char.characterise import read_op
 from ulox.char.measure import MeasureError
 from ulox.char.run import RunError, check_log, run_spice
 
 CASES = Path("tests/cases/char")
+CORNERS = CASES / "corners"
 INVERTER = Path("build/extracted/ulox_inv_1.spice")
 TT = model.Corner("tt_027C_1v80", "tt", 1.8, 27)
 
@@ -89,6 +91,56 @@ def test_locked_corners_are_read_in_order():
     assert names == ["tt_027C_1v80", "ss_100C_1v60"]
     with pytest.raises(ValueError):
         limits_corners(CASES / "no_corner.toml")
+
+
+def test_library_corners_are_the_locked_then_the_own():
+    names = [corner.name for corner in library_corners()]
+    print(f"library corners: {names}")
+    assert names == ["tt_027C_1v80", "ss_100C_1v60", "tt_025C_1v80", "ff_n40C_1v95"]
+
+
+def test_own_corners_follow_the_locked_in_their_order():
+    corners = library_corners(CORNERS / "limits.toml", CORNERS / "own.toml")
+    assert corners == [model.Corner("tt_027C_1v80", "tt", 1.8, 27.0), model.Corner("ss_100C_1v60", "ss", 1.6, 100.0),
+                       model.Corner("ff_n40C_1v95", "ff", 1.95, -40.0), model.Corner("tt_025C_1v80", "tt", 1.8, 25.0)]
+    names = [corner.name for corner in library_corners(CORNERS / "limits.toml", CORNERS / "none_own.toml")]
+    assert names == ["tt_027C_1v80", "ss_100C_1v60"]
+
+
+@pytest.mark.parametrize("config, message", [
+    ("own_twice.toml", "ff_n40C_1v95 is given twice"),
+    ("locked_again.toml", "ss_100C_1v60 is given twice"),
+    ("no_temp.toml", "no temp"),
+    ("no_name.toml", "no name"),
+    ("lib_only.toml", "no process, vdd, temp"),
+    ("vdd_text.toml", "vdd '1.95 V' is not a number"),
+    ("temp_bool.toml", "temp True is not a number"),
+    ("process_nokit.toml", "process 'nokit' is not one of"),
+    ("not_a_table.toml", "is not a table"),
+    ("unparsed.toml", "unparsed.toml: Expected newline"),
+    ("misnamed_vdd.toml", "ff_n40C_1v95 is named ff_n40C_1v90"),
+    ("misnamed_temp.toml", "ff_n40C_1v95 is named ff_040C_1v95"),
+    ("misnamed_process.toml", "ff_n40C_1v95 is named fs_n40C_1v95"),
+    ("nothere.toml", None),
+])
+def test_bad_own_corner_fails(config, message):
+    print(f"{config}: must fail")
+    if message is None:
+        with pytest.raises(OSError):
+            library_corners(CORNERS / "limits.toml", CORNERS / config)
+    else:
+        with pytest.raises(ValueError, match=message):
+            library_corners(CORNERS / "limits.toml", CORNERS / config)
+
+
+@pytest.mark.parametrize("limits, message", [("limits_twice.toml", "tt_027C_1v80 is given twice"),
+                                             ("misnamed_temp.toml", "is named ff_040C_1v95"),
+                                             ("no_corner.toml", "no \\[\\[corner\\]\\]")])
+def test_bad_locked_corner_fails(limits, message):
+    path = CORNERS / limits if (CORNERS / limits).is_file() else CASES / limits
+    print(f"{path}: must fail")
+    with pytest.raises(ValueError, match=message):
+        library_corners(path, CORNERS / "own.toml")
 
 
 def test_library_cells_are_read_in_order():

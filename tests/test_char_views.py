@@ -6,10 +6,12 @@ import pytest
 
 from ulox.char import model
 from ulox.char.liberty import read_liberty, read_table, select_cell, text
-from ulox.char.library import lef_area, limits_corners
+from ulox.build import typical_liberty
+from ulox.char.library import lef_area, library_corners
 
 CELLS = ["ulox_inv_1", "ulox_tap", "ulox_xor2_tg_1", "ulox_xor2_aoi_1", "ulox_xnor2_oai_1"]
-LIBS = [Path("lib") / f"ulox__{corner.name}.lib" for corner in limits_corners()]
+CORNERS = library_corners()
+LIBS = [Path("lib") / f"ulox__{corner.name}.lib" for corner in CORNERS]
 TYPICAL = Path("lib/ulox__tt_027C_1v80.lib")
 PATH = re.compile(r"^\s*(?:if \((?P<cond>[^)]*)\) )?\((?P<pin>\w+) (?P<sign>[+-])=> (?P<out>\w+)\) = "
                   r"\((?P<rise>[\d.e+-]+), (?P<fall>[\d.e+-]+)\);", re.M)
@@ -20,11 +22,26 @@ def specify_paths(cell):
     return [match.groupdict() for match in PATH.finditer(source)]
 
 
+def test_four_corners_have_liberty():
+    assert [path.name for path in LIBS] == ["ulox__tt_027C_1v80.lib", "ulox__ss_100C_1v60.lib",
+                                            "ulox__tt_025C_1v80.lib", "ulox__ff_n40C_1v95.lib"]
+
+
 @pytest.mark.parametrize("path", LIBS, ids=lambda path: path.name)
-def test_every_locked_corner_has_a_committed_liberty(path):
+def test_every_corner_has_a_committed_liberty(path):
     library = read_liberty(path)
     print(f"{path}: {len(library.get_groups('cell'))} cells")
     assert sorted(text(cell.args[0]) for cell in library.get_groups("cell")) == sorted(CELLS)
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_conditions_are_those_of_the_corner(corner):
+    library = read_liberty(Path("lib") / f"ulox__{corner.name}.lib")
+    (conditions,) = library.get_groups("operating_conditions")
+    print(f"{corner.name}: {float(library['nom_voltage'])} V, {float(library['nom_temperature'])} C")
+    assert text(conditions.args[0]) == text(library["default_operating_conditions"]) == corner.name
+    assert float(library["nom_voltage"]) == float(conditions["voltage"]) == corner.vdd
+    assert float(library["nom_temperature"]) == float(conditions["temperature"]) == corner.temp
 
 
 @pytest.mark.parametrize("path", LIBS, ids=lambda path: path.name)
@@ -36,6 +53,11 @@ def test_area_and_max_capacitance(path):
         for pin in group.get_groups("pin"):
             if text(pin["direction"]) == "output":
                 assert float(pin["max_capacitance"]) == max(model.loads_pf(1))
+
+
+def test_specify_comes_from_the_locked_tt_liberty():
+    # The configuration adds tt_025C_1v80, and the specify delays stay with the locked tt_027C_1v80
+    assert typical_liberty(Path("lib")) == TYPICAL
 
 
 def test_inverter_specify_is_the_stated_tt_entry():

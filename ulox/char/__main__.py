@@ -10,12 +10,12 @@ from pathlib import Path
 from ulox.char import deck as decks
 from ulox.char import logic, model
 from ulox.char.liberty import save_liberty
-from ulox.char.library import (GENERATOR, _characterise, lef_area, library_cells, limits_corners,
+from ulox.char.library import (GENERATOR, _characterise, lef_area, library_cells, library_corners,
                                parse_corner, run_all)
 
 def library_main(args) -> int:
-    """The library's characterisation: every cell of signoff/ulox.toml at every locked corner."""
-    corners = limits_corners()
+    """The library's characterisation: every cell of signoff/ulox.toml at the locked corners and its own."""
+    corners = library_corners()
     cells = library_cells()
     specs = []
     for cell in cells:
@@ -64,7 +64,8 @@ def main(argv: list[str] | None = None) -> int:
                                      description="Characterise extracted cells with ngspice into Liberty.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    library = commands.add_parser("library", help="every cell of signoff/ulox.toml at the locked corners")
+    library = commands.add_parser("library", help="every cell of signoff/ulox.toml at the locked corners "
+                                                   "and those that it adds")
     library.add_argument("--out", default="build/lib")
     library.add_argument("--work", default="build/char")
     library.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))

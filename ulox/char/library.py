@@ -14,6 +14,7 @@ from ulox.char.run import run_deck
 GENERATOR = "ulox.char (python -m ulox.char)"
 LIMITS = Path("signoff/ulox.limits.toml")
 CONFIG = Path("signoff/ulox.toml")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PG_TYPES = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
             "VPB": ("nwell", None), "VNB": ("pwell", None)}
 
@@ -31,20 +32,70 @@ def corner_name(process: str, vdd: float, temp: float) -> str:
 def parse_corner(text: str) -> model.Corner:
     """PROCESS,VDD,TEMP as the command line gives it."""
     parts = text.split(",")
-    if len(parts) != 3 or parts[0] not in ("tt", "ss", "ff", "sf", "fs"):
-        raise ValueError(f"corner {text!r} is not PROCESS,VDD,TEMP with a process of tt ss ff sf fs")
+    if len(parts) != 3 or parts[0] not in PROCESSES:
+        raise ValueError(f"corner {text!r} is not PROCESS,VDD,TEMP with a process of {' '.join(PROCESSES)}")
     process, vdd, temp = parts[0], float(parts[1]), float(parts[2])
     return model.Corner(corner_name(process, vdd, temp), process, vdd, temp)
 
 
+def _read_toml(path: Path) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from error
+
+
+def _corner_entry(entry, where: str) -> model.Corner:
+    """One [[corner]] table that gives name, process, vdd and temp, its name checked against the rest."""
+    if not isinstance(entry, dict):
+        raise ValueError(f"{where}: {entry!r} is not a table")
+    missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+    if missing:
+        raise ValueError(f"{where}: no {', '.join(missing)}")
+    name, process, vdd, temp = entry["name"], entry["process"], entry["vdd"], entry["temp"]
+    if not isinstance(name, str):
+        raise ValueError(f"{where}: name {name!r} is not a string")
+    if process not in PROCESSES:
+        raise ValueError(f"{where}: process {process!r} is not one of {' '.join(PROCESSES)}")
+
+    # Refuse booleans, which TOML keeps apart but Python counts as numbers
+    for key, value in (("vdd", vdd), ("temp", temp)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{where}: {key} {value!r} is not a number")
+    expected = corner_name(process, float(vdd), float(temp))
+    if name != expected:
+        raise ValueError(f"{where}: {name} is named {expected} by its process, vdd and temp")
+    return model.Corner(name, process, float(vdd), float(temp))
+
+
+def _add_corner(corners: list[model.Corner], entry, where: str) -> None:
+    corner = _corner_entry(entry, where)
+    if corner.name in [known.name for known in corners]:
+        raise ValueError(f"{where}: {corner.name} is given twice")
+    corners.append(corner)
+
+
 def limits_corners(path: Path = LIMITS) -> list[model.Corner]:
     """The corners of the locked limits, in their order."""
-    data = tomllib.loads(Path(path).read_text())
     corners = []
-    for entry in data.get("corner", []):
-        corners.append(model.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+    for index, entry in enumerate(_read_toml(path).get("corner", [])):
+        _add_corner(corners, entry, f"{path}: [[corner]] {index + 1}")
     if not corners:
         raise ValueError(f"{path}: no [[corner]]")
+    return corners
+
+
+def library_corners(limits: Path = LIMITS, config: Path = CONFIG) -> list[model.Corner]:
+    """The locked corners, then those that the configuration adds with their process, vdd and temp."""
+    corners = limits_corners(limits)
+    locked = [corner.name for corner in corners]
+    for index, entry in enumerate(_read_toml(config).get("corner", [])):
+
+        # Skip the entries that only add a locked corner's Liberty
+        given = entry.keys() & {"process", "vdd", "temp"} if isinstance(entry, dict) else None
+        if given == set() and entry.get("name") in locked:
+            continue
+        _add_corner(corners, entry, f"{config}: [[corner]] {index + 1}")
     return corners
 
 

@@ -1,0 +1,3 @@
+include = "tests/cases/char/corners/limits.toml"
+
+corner = ["ff_n40C_1v95"]

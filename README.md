@@ -77,12 +77,25 @@ the pin spans.
 
 ## Characterisation
 
-`make lib` characterises every cell of `signoff/ulox.toml` at each corner of
-`signoff/ulox.limits.toml` and writes `build/lib/ulox__CORNER.lib`. It simulates the netlist that
-`signoff extract` writes (`build/extracted/CELL.spice`) with the kit's models
-(`libs.tech/combined/sky130.lib.spice`, section tt or ss). Each cell and corner is one ngspice deck,
-run in its own folder under `build/char/`, and the decks share a pool of one worker a core. `make lib`
-prints the CPU seconds of each deck.
+`make lib` characterises every cell of `signoff/ulox.toml` at four corners and writes
+`build/lib/ulox__CORNER.lib` for each. The two locked corners of `signoff/ulox.limits.toml` come
+first. The block's sign-off also times the block at the kit's tt_025C_1v80 and ff_n40C_1v95, so
+`signoff/ulox.toml` adds those two as [[corner]] entries with their process, vdd and temp, and
+signoff's liberty, logic and arcs checks judge their Liberty as well.
+
+| corner | process | vdd | temp | Liberty |
+|---|---|---|---|---|
+| tt_027C_1v80 (locked) | tt | 1.80 V | 27 C | `lib/ulox__tt_027C_1v80.lib` |
+| ss_100C_1v60 (locked) | ss | 1.60 V | 100 C | `lib/ulox__ss_100C_1v60.lib` |
+| tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/ulox__tt_025C_1v80.lib` |
+| ff_n40C_1v95 | ff | 1.95 V | -40 C | `lib/ulox__ff_n40C_1v95.lib` |
+
+A corner must be named as the kit names it from its process, vdd and temp, and no name may be given
+twice, or else `make lib` stops before it simulates anything. The characteriser simulates the
+netlist that `signoff extract` writes (`build/extracted/CELL.spice`) with the kit's models
+(`libs.tech/combined/sky130.lib.spice`, the section of the corner's process). Each cell and corner
+is one ngspice deck, run in its own folder under `build/char/`, and the decks share a pool of one
+worker a core. `make lib` prints the CPU seconds of each deck.
 
 | figure | how it is measured |
 |---|---|
@@ -107,7 +120,7 @@ The characteriser also runs by itself on any extracted netlist, a kit cell's too
         --cell sky130_fd_sc_hd__xor2_1 --function "X=A^B" --corner ss,1.6,100 --out xor2_ss.lib
 
 `make verilog` writes each cell's Verilog to `build/verilog/CELL.v` with a specify block taken from
-the tt Liberty. Each delay is the cell_rise or cell_fall value at input slew 0.05313 ns and load
+the Liberty of the locked tt corner, tt_027C_1v80. Each delay is the cell_rise or cell_fall value at input slew 0.05313 ns and load
 0.0064 pF (the third slew and fourth load of the grid), and the file says so. `make views` copies
 the built LEF, Verilog and Liberty into `cells/`, `lef/` and `lib/`, where signoff's rebuilt check
 holds them equal to the built ones (Liberty figures within 1 %).
@@ -116,7 +129,7 @@ The tests read the Liberty files back with liberty-parser 0.0.29 from PyPI (`lib
 
 ## Inverter bench
 
-signoff runs `ulox/study/inverter.py` as its [[bench]] `inverter` at both corners. It measures
+signoff runs `ulox/study/inverter.py` as its [[bench]] `inverter` at all four corners. It measures
 the energy per input cycle of ulox_inv_1 at 1.8 V and 1.2 V, whatever the corner's supply, and the
 locked spec rows `inv_dE_1v8` and `inv_dE_1v2` hold E(20 fF) - E(10 fF) within 10 % of C·V² of
 10 fF. Fault F1 (`tests/faults/rising_half.patch`) makes the bench count half the cycle, and
