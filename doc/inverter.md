@@ -3,8 +3,9 @@
 The inverter bench checks the energy accounting that the study applies to every XOR2 and XNOR2
 topology. It reproduces the inverter case of "Power: Dynamic, Short-Circuit and Leakage" (sections
 "Dynamic Energy: C·V² per Cycle" and "Short-Circuit Current During an Edge") on the extracted
-ulox_inv_1. signoff runs it as the [[bench]] `inverter` at both locked corners, and the locked spec
-rows `inv_dE_1v8` and `inv_dE_1v2` are read from it.
+ulox_inv_1. signoff runs it as the [[bench]] `inverter` at every corner of `signoff/ulox.toml` (the
+two locked corners, tt_027C_1v80 and ss_100C_1v60, and the added tt_025C_1v80 and ff_n40C_1v95),
+and the locked spec rows `inv_dE_1v8` and `inv_dE_1v2` are read from it.
 
 ## How the bench works
 
@@ -40,22 +41,34 @@ the name:
 
 ## Results
 
-The figures below come from `signoff run signoff/ulox.toml --only spec,faults` at commit 2196e92
-(build/signoff/ulox/spec/inverter/CORNER/command.log). All energies are in fJ.
+The figures below come from a whole `signoff run signoff/ulox.toml` at commit c6ff52a
+(build/signoff/ulox/spec/inverter/CORNER/command.log). The tt 27 C and ss 100 C figures are the same
+as those of `signoff run signoff/ulox.toml --only spec,faults` at commit 2196e92. All energies are in
+fJ.
 
-| figure | published | tt 27 C, 1.8 V | ss 100 C, 1.8 V | tt 27 C, 1.2 V | ss 100 C, 1.2 V | published, 1.2 V |
-|---|---|---|---|---|---|---|
-| dE (spec row) | | 32.58 | 32.56 | 14.42 | 14.42 | |
-| C·V² of 10 fF | 32.4 | | | | | 14.4 |
-| E(10 fF) | 38.3 | 37.93 | 38.28 | 16.88 | 17.04 | 17.2 |
-| E(20 fF) | | 70.52 | 70.84 | 31.30 | 31.46 | |
-| E(no load) | 3.9 | 4.29 | 4.64 | 2.16 | 2.31 | 1.9 |
-| E(10 fF, 1 ns) | 43.3 | 38.76 | 39.16 | 16.51 | 16.64 | 16.4 |
-| short-circuit share | 4.9 | 0.83 | 0.88 | -0.37 | -0.40 | -0.8 |
+| figure at 1.8 V | published | tt 27 C | ss 100 C | tt 25 C | ff -40 C |
+|---|---|---|---|---|---|
+| dE (spec row) | | 32.58 | 32.56 | 32.58 | 32.61 |
+| C·V² of 10 fF | 32.4 | | | | |
+| E(10 fF) | 38.3 | 37.93 | 38.28 | 37.93 | 37.57 |
+| E(20 fF) | | 70.52 | 70.84 | 70.51 | 70.18 |
+| E(no load) | 3.9 | 4.29 | 4.64 | 4.29 | 3.98 |
+| E(10 fF, 1 ns) | 43.3 | 38.76 | 39.16 | 38.68 | 38.39 |
+| short-circuit share | 4.9 | 0.83 | 0.88 | 0.75 | 0.82 |
 
-Both spec rows pass at both corners, with dE within 0.6 % of C·V². The no-load energy of ulox_inv_1
-is higher than the published one because the extracted netlist holds its drain junctions and wiring,
-which the document's netlists leave out.
+| figure at 1.2 V | published | tt 27 C | ss 100 C | tt 25 C | ff -40 C |
+|---|---|---|---|---|---|
+| dE (spec row) | | 14.42 | 14.42 | 14.42 | 14.42 |
+| C·V² of 10 fF | 14.4 | | | | |
+| E(10 fF) | 17.2 | 16.88 | 17.04 | 16.88 | 16.71 |
+| E(20 fF) | | 31.30 | 31.46 | 31.30 | 31.13 |
+| E(no load) | 1.9 | 2.16 | 2.31 | 2.16 | 2.02 |
+| E(10 fF, 1 ns) | 16.4 | 16.51 | 16.64 | 16.51 | 16.40 |
+| short-circuit share | -0.8 | -0.37 | -0.40 | -0.36 | -0.31 |
+
+Both spec rows pass at all four corners, with dE within 0.7 % of C·V². The no-load energy of
+ulox_inv_1 is higher than the published one because the extracted netlist holds its drain junctions
+and wiring, which the document's netlists leave out.
 
 The short-circuit share of ulox_inv_1 is about a sixth of the published one. The document does not
 give its inverter's sizes, so the bench was run on three inverter netlists written for the test, with no drain areas
