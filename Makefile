@@ -30,13 +30,13 @@ why.time := Debian's time, with which OpenROAD-flow-scripts times each step of t
 why.signoff := the machine's sign-off command
 
 # The steps of `make test` before the sign-off, in this order.
-TEST_STEPS := check-tools venv unit gds tap-corner lef pin-access extract lib verilog blocks
+TEST_STEPS := check-tools venv unit gds tap-corner lef pin-access extract lib verilog blocks registers
 
 MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef pin-access docs views extract lib verilog platform block blocks flow unit signoff test check-tools flexcell-probe tap-corner clean
+.PHONY: all venv gds lef pin-access docs views extract lib verilog platform block blocks flow registers unit signoff test check-tools flexcell-probe tap-corner clean
 
 all: venv gds lef extract lib verilog
 
@@ -101,6 +101,17 @@ flow:
 	rm -rf build/block/$(FAMILY)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/$(FAMILY).mk) \
 	  WORK_HOME=$(abspath build/block/$(FAMILY)) NUM_CORES=$(BLOCK_CORES)
+
+# signoff's crossings check cannot judge a block with no register, so this stands in: each family's
+# final netlist must hold no flip-flop or latch.
+KIT_LIB_DIR = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib
+flow_platform.all := ulox7t
+flow_platform.kit := sky130hd
+liberty.all = lib/ulox__tt_025C_1v80.lib $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+liberty.kit = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+registers: $(STAMP)
+	$(foreach f,$(FAMILIES),$(PY) -m ulox.registers build/block/$(f)/results/$(flow_platform.$(f))/ulox_parity/base/6_final.v \
+	  $(addprefix --liberty ,$(liberty.$(f))) && ) true
 
 # Repeats the trial of c4m-flexcell's own cells at 2.38 um and writes doc/flexcell-probe.md
 # (about 2 minutes; not part of `make test`).

@@ -2,8 +2,8 @@ Ulox design review table
 ========================
 
 This table answers every finding of the Ulox design reviews: the first round (D1 to D14), the
-second review of the plan (case 1), the third round (D15 and D16) and the fourth round (D17 to D22),
-followed by one fault that the plan's own trial block found. Each row gives the failing case, its severity, the fix or the reason for none,
+second review of the plan (case 1), the third round (D15 and D16), the fourth round (D17 to D22) and the fifth round (D23 to
+D27), followed by one fault that the plan's own trial block found. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row that is not built yet names the issue or the step of the
 plan's order of work (Ulox architecture, section 14) that builds it, and the rows of signoff/pending
 that stay open until then.
@@ -191,12 +191,12 @@ The second review read the plan and the specification and simulated nothing. One
        logic check, the routed layout matches that netlist in LVS, and DRC and slack do not
        depend on polarity.
      - high: a wrong block would sign off
-     - The final routed netlist of each block is proved equal to its RTL in Yosys, with the
-       cells' Verilog functions, ignoring only constant spare outputs. A mismatch or an
-       undecided proof fails. block/README.md states the rule.
-     - Not built yet: the central block against ulox_parity (plan step 6), and ulox_block_all
-       against ulox_block (plan step 8). ``brief:block:central`` and ``brief:block:all`` stay
-       open.
+     - The final routed netlist of each block is proved equal to its RTL, ignoring only
+       constant spare outputs. A mismatch or an undecided proof fails. block/README.md states
+       the rule, and signoff's rtl check makes the proof in the kind-block sign-off.
+     - The central block: signoff's rtl check proved the all variant's final netlist, built
+       from ulox_block_all.v, equal to ulox_parity.sv (issue 17). ulox_block_all against
+       ulox_block waits for plan step 8, and ``brief:block:all`` stays open.
 
 Third round
 -----------
@@ -246,8 +246,9 @@ four block runs at about 49 min on 2 cores.
      - The parity tree is its own module, ulox_parity, and the central block is proved against
        it. ulox_block adds the comparator once ulox_nand2_1 and ulox_nor2_1 exist.
      - block/rtl/ulox_parity.sv and block/rtl/ulox_block.sv (issue 16), and the library's
-       block is ulox_parity. The proof against ulox_parity.sv is signoff's rtl check in the
-       kind-block sign-off (issue 17), and ``brief:block:central`` stays open until then.
+       block is ulox_parity. signoff's rtl and equiv checks proved the final netlists of the all
+       and kit variants equal to ulox_parity.sv in ``signoff run signoff/block.toml`` (issue 17),
+       and ``brief:block:central`` was closed.
 
 Fourth round
 ------------
@@ -284,7 +285,11 @@ OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
      - The block's crossings item stands in signoff/pending with a reason that starts with
        'tool:', and a check of the project's own stands in: the final netlist holds no
        sequential cell. The row blocks a release until signoff serves a combinational block.
-     - Not built yet: the kind-block sign-off (issue 17), under the ``block:*`` row.
+     - ``block:crossings`` in signoff/pending, with the error as signoff printed it for both
+       variants (issue 17). ``make registers`` (ulox/registers.py) reads each variant's
+       6_final.v with its Liberty and fails on a flip-flop or latch. tests/test_registers.py
+       holds a netlist with one sky130_fd_sc_hd__dfxtp_1 and one with a dlxtp_1, which must
+       fail.
    * - D19
      - The locked pending list held ``ulox:*`` and ``brief:*`` only, so a row such as
        ``block-aoi:electrical:port_buffers`` failed the lock, and with it every run.
@@ -293,8 +298,8 @@ OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
        block puts ulox_inv_1 at every port, which signoff counts as a port buffer.
      - The lock part is in place: signoff/block.limits.toml was copied in with the locked list
        (commit 3cb228d), and ``signoff lock`` gave LOCK PASS. block/ulox_block_all.v puts
-       ulox_inv_1 at each of its 17 ports (issue 16). signoff's electrical check judges them in
-       the kind-block sign-off (issue 17).
+       ulox_inv_1 at each of its 17 ports (issue 16), and signoff's electrical check passed on
+       them in the all variant's kind-block sign-off (issue 17).
    * - D20
      - An ODB whose block is ulox_block_all, checked against the top ulox_parity, fails
        placement, routing, timing, DRC, LVS and power ("the layout is of ulox_block_all, and
@@ -303,16 +308,18 @@ OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
      - The structural netlist's module takes the RTL top's name (ulox_parity, later
        ulox_block). ulox_block_all names only its file and run folder.
      - block/ulox_block_all.v's module is ulox_parity (issue 16). signoff's routed check read
-       its final ODB and GDS at commit 6c9f42a and passed. The layout checks of kind block
-       follow in issue 17.
+       its final ODB and GDS at commit 6c9f42a and passed. The placement, routing, timing, DRC,
+       LVS and power checks of kind block read the same layout and passed (issue 17).
    * - D21
      - OpenSTA with lib/ulox__tt_027C_1v80.lib alone stops with "Error 453:
        'sky130_fd_sc_hd__buf_4' not found". A Ulox driver fails the kit variant in the same way.
      - high: no variant can be timed
      - The locked driver is the kit's sky130_fd_sc_hd__buf_2, and each Ulox variant loads the
        kit's Liberty of the same corner as extra_lib.
-     - In part: signoff/block.limits.toml names sky130_fd_sc_hd__buf_2 (commit 3cb228d). The
-       extra_lib entries come with signoff/block.toml (issue 17).
+     - signoff/block.limits.toml names sky130_fd_sc_hd__buf_2 (commit 3cb228d), and
+       signoff/block/all.toml gives the kit's Liberty of each corner as extra_lib. The slack,
+       corners and electrical checks passed at ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95 in
+       the all variant's sign-off (issue 17).
    * - D22
      - Placed at all 17 met1 offsets in four orientations, ulox_xnor2_oai_1's Y and
        ulox_xor2_tg_1's B have no access point (DRT-0073) in any. Every on-grid mcon landing on
@@ -330,6 +337,70 @@ OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
        (commit 7f68414) and ulox_xor2_tg_1 in 9 (commit f87fbb8), their widths before. In
        ``make test`` at commit b2aa10f the sweep reached every signal pin of the four row cells
        in 3 s, and signoff's cell checks, rebuilt and faults passed.
+
+Fifth round
+-----------
+
+One reviewer read the specification and the plan for the support cells, ulox_nand2_1 and
+ulox_nor2_1, the full block of each family with ABC, the TG XNOR2, the drive-2 cells, the supply
+sweep, other corners and datasheets. It ran Yosys with the flow's ABC script on ulox_block with kit
+cells standing in for the Ulox ones, ran the flow on stock sky130hd with the like-for-like kit set,
+characterised the kit's xor2_1 and xor2_2 with the plan's deck, and read signoff's rebuilt and logic
+behaviour.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D23
+     - The Ulox platform loads the kit's Liberty for the locked driver cell, and the flow hands it
+       to ABC. With dont_use on the TG cells alone, ulox_block mapped partly onto the kit's
+       nand4_1, nor2_1 and xor2_1.
+     - high: a Ulox family would be timed partly on kit cells
+     - Each Ulox family's DONT_USE_CELLS also holds sky130_fd_sc_hd__*, and reports/block.md
+       fails a Ulox variant whose netlist holds a kit cell.
+     - In part: block/all.mk sets the glob (issue 16), and ``make registers`` lists the cells of
+       each variant's final netlist. The families and reports/block.md are not built yet
+       (issue 18).
+   * - D24
+     - A drive-2 deck takes 2.2 times the CPU time of a drive-1 deck, and with tt_025C_1v80 and
+       ff_n40C_1v95 in signoff/ulox.toml a spec row that names no corner runs at all four.
+     - medium: CI on 2 cores would overrun its budget
+     - The budget is recounted from measured decks, and the study's rows name tt_027C_1v80 and
+       ss_100C_1v60.
+     - In part: ``make lib`` now characterises the five drawn cells at four corners, and the
+       inverter bench runs at all four (issue 17). The closing note of issue 17 gives the CI
+       times on 2 and 8 cores. The study's rows are not written yet (issue 19).
+   * - D25
+     - The flow on stock sky130hd with the like-for-like set mapped ulox_block onto xnor2_2 as
+       well, a drive that neither family has.
+     - medium: the reference would use a cell no family can match
+     - xnor2_2 leaves the kit set, and reports/block.md counts each function and drive per
+       variant.
+     - In part: ``make platform`` writes the kit variant's dont-use list from the kit's Liberty
+       with every cell but inv_1, buf_2, nand2_1, nor2_1, xor2_1, xor2_2, xnor2_1, conb_1 and
+       the flow's own (ulox/platform.py, tested in tests/test_platform.py). The kit variant of
+       ulox_parity mapped to 14 xnor2_1 and 1 xor2_1 (issue 17). reports/block.md is not
+       written yet (issue 18).
+   * - D26
+     - With sf and fs Liberty written to build/lib, signoff's rebuilt check found two committed
+       files and four built.
+     - high: ``make test`` fails after ``make corners``
+     - ``make corners`` writes to build/corners/, and ``make datasheets`` reads the committed
+       corners by name.
+     - Not built yet: ``make corners`` (issue 19), under ``brief:study:other_corners``.
+   * - D27
+     - The study's 50 ps edge is 0 to 100 %, while the Liberty table is indexed by the 20 to
+       80 % time. Read at 50 ps, the kit's xor2_1 tables gave delays 2.6 to 7.6 % longer.
+     - medium: a right delay fails the cross-check
+     - The cross-check reads the table at 0.6 times the 0 to 100 % edge, and its test plants
+       the 50 ps reading on a falling arc.
+     - Not built yet: the study (issue 19), under ``brief:study:delay``.
 
 Tap implants at the rails
 -------------------------

@@ -13,9 +13,10 @@ installs the pinned packages of `pyproject.toml` into it):
     make test     # the tests and the sign-off
 
 `make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `tap-corner`, `lef`,
-`pin-access`, `extract`, `lib`, `verilog`, `block`, then `signoff run signoff/ulox.toml`, and
-prints the time of each step and the rows of `signoff/pending` after signoff's verdict.
-It fails when pytest fails or when signoff says FAIL or ERROR. `make clean` removes `build/`.
+`pin-access`, `extract`, `lib`, `verilog`, `blocks`, `registers`, then `signoff run
+signoff/ulox.toml` and `signoff run signoff/block.toml` for each family of the block. It prints
+the time of each step and, after the last verdict, the rows of `signoff/pending`. It fails when
+pytest fails or when any signoff run says FAIL or ERROR. `make clean` removes `build/`.
 
 ## Tools
 
@@ -170,17 +171,22 @@ cell sit diagonally across a shared rail (tests/cases/tap_corner/), and `make te
 flexcell probe takes about 2 minutes and is not part of `make test`. Its page records why the cells are drawn with gdstk and
 not with c4m-flexcell's generator.
 
-## The routed block
+## The block
 
-signoff's cell checks never place a cell, so the library is also judged by a block that uses every
-row cell: ulox_parity, a 16-bit parity tree, placed and routed by OpenROAD-flow-scripts. signoff's
-routed check requires that its GDS passes the kit's DRC in Magic and KLayout and LVS.
+signoff's cell checks never place a cell, so the library is also judged by a block: ulox_parity, a
+16-bit parity tree, placed and routed by OpenROAD-flow-scripts. Its all variant uses every row
+cell, and signoff's routed check requires that its GDS passes the kit's DRC in Magic and KLayout
+and LVS. Each variant is also signed off as kind block, with the RTL, a testbench and timing at
+the kit's three corners, and the kit variant is the same RTL on the kit's own cells.
 
-    make platform   # stages the flow's platform, build/platform/ulox7t
-    make block      # places and routes block/ulox_block_all.v in build/block/all (about a minute)
+    make platform            # stages the flow's platform, build/platform/ulox7t
+    make block               # places and routes the all variant in build/block/all (about a minute)
+    make blocks              # every variant: all and kit
+    make registers           # each variant's final netlist holds no flip-flop or latch
+    signoff run signoff/block.toml -D family=kit
 
-`block/README.md` describes the netlist, the platform, the flow's steps that the library cannot
-serve yet, and the block's figures.
+`block/README.md` describes the variants, the platform, the flow's steps that the library cannot
+serve yet, the sign-off and the block's figures.
 
 Open items stand in `signoff/pending`, one row each. The answers to the design reviews, with the
 test or run that covers each finding, are in `doc/design_review.rst`.

@@ -1,9 +1,18 @@
 # The block
 
-The library's routed block is ulox_parity, the parity of a 16-bit word, placed and routed with every
-row cell of the library. It is the block that signoff's routed check reads (`[routed]` in
-`signoff/ulox.toml`): the check requires that it uses each row cell as now drawn, and that its GDS
-passes the kit's DRC in Magic and KLayout and LVS.
+The block is ulox_parity, the parity of a 16-bit word. It is built in several variants, called
+families, and each is signed off by signoff as kind block (`signoff/block.toml`), against the
+RTL, its testbench and the constraints of `block/constraint.sdc`:
+
+| family | netlist | platform | flow settings |
+|---|---|---|---|
+| all | `ulox_block_all.v`, a structural netlist with every row cell of the library | ulox7t, staged from sky130hd with the library's views | `all.mk` |
+| kit | the RTL, synthesised by the flow onto the kit's cells | stock sky130hd | `kit.mk` |
+
+The all variant is also the library's routed block, which signoff's routed check reads
+(`[routed]` in `signoff/ulox.toml`). That check requires that the block uses each row cell as now
+drawn, and that its GDS passes the kit's DRC in Magic and KLayout and LVS. The aoi and tg
+families, the RTL mapped onto one XOR2 topology each, are not built yet.
 
 ## RTL
 
@@ -74,12 +83,16 @@ proved equal to its RTL, ignoring only the constant spare outputs that tie cells
 
 ## Running the flow
 
-    make block
+    make block               # the all variant
+    make block FAMILY=kit    # the kit variant
+    make blocks              # every family, one after another
 
-`make block` first runs `make platform`, then OpenROAD-flow-scripts with `block/all.mk` on one
-worker a core (`NUM_CORES` from `nproc`). The run folder is `build/block/all`, which `make block`
-empties first, and the final views are in `build/block/all/results/ulox7t/ulox_parity/base/`
-(`6_final.odb`, `6_final.gds`). `make test` runs `make block` before `signoff run`.
+`make block` first runs `make platform`, then OpenROAD-flow-scripts with `block/FAMILY.mk`. The
+flow always runs on two threads (`BLOCK_CORES` in the Makefile), so that a machine with more cores
+builds the same layout and signoff's record check finds the same figures. The run folder is
+`build/block/FAMILY`, which is emptied first, and the final views are in
+`build/block/FAMILY/results/PLATFORM/ulox_parity/base/` (`6_final.odb`, `6_final.gds`,
+`6_final.v`), with PLATFORM ulox7t or sky130hd. `make test` runs `make blocks` before the sign-off.
 
 `make platform` stages the flow's platform in `build/platform/ulox7t`. It copies
 `$FLOW_HOME/platforms/sky130hd` with links resolved, removes the kit's cell LEF and GDS, and writes
@@ -99,6 +112,25 @@ driver. Every kit cell is on the flow's dont-use list, and none has a LEF view i
 
 It also copies the flow's scripts into `build/platform/scripts`, with `resize.tcl` and `cts.tcl`
 replaced by the no-op scripts of `block/flow/`.
+
+## The kit variant
+
+The kit variant is the reference that every family is compared with. The flow synthesises the RTL
+with Yosys and ABC and runs every step of stock sky130hd, port buffers, repair and the clock tree
+step included. Two settings keep the comparison like for like:
+
+- The kit's cells are limited to the functions and drives that the families will have (inv_1,
+  buf_2, nand2_1, nor2_1, xor2_1, xor2_2, xnor2_1 and conb_1), with the flow's tap, fill, decap
+  and diode cells. `make platform` writes every other cell of the kit's tt_025C_1v80 Liberty to
+  `build/platform/kit/dont_use.mk`, which `kit.mk` includes. xnor2_2 is left out because no family
+  has a drive-2 XNOR2.
+- The power grid is the library's (`block/platform/pdn.tcl`) with the kit's met1 rail width, which
+  `make platform` reads from the stock `pdn.tcl` and writes to `build/platform/kit/pdn.tcl`. The
+  stock met4 and met5 straps are 27 um apart, wider than the core, and pdngen would stop
+  (PDN-0185).
+
+The flow puts a sky130_fd_sc_hd__buf_2 at each port after the floorplan is sized from the
+synthesised netlist, so `kit.mk` asks for 35 % utilisation to end near the all variant's core.
 
 ## Steps left out
 
@@ -126,21 +158,56 @@ The tapcell distance is 14 um (the template page), and tapcell puts in-row taps 
 four taps, one in each R0 row, 13.8 um from the core's left edge. Each MX row shares its n-well with
 the R0 row below it and its p-well with the R0 row above it.
 
+## Sign-off
+
+    signoff run signoff/block.toml -D family=all
+    signoff run signoff/block.toml -D family=kit
+
+`signoff/block.toml` includes the locked limits (`signoff/block.limits.toml`) and the family's
+file in `signoff/block/`. The design, its RTL, testbench and constraints are named in
+`designs/ulox_parity.json`. signoff proves the final netlist equal to the RTL, simulates the
+testbench on the RTL and on both netlists, extracts parasitics and times the layout at
+ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95, and runs DRC, LVS, antenna, placement, routing,
+grid, power and IR checks. The all variant gives signoff the library's LEF, GDS and CDL as its
+platform, and at each corner the library's Liberty with the kit's Liberty of that corner as
+extra_lib, because the constraints name the kit's sky130_fd_sc_hd__buf_2 as the ports' driver.
+
+The record check compares the main figures with `runs/signoff.csv`. After a change that moves
+them, run each family with `--record` and commit the file.
+
+signoff's crossings check stops on a design with no register ("no clock of the SDC reaches a
+register"), so its item stands in `signoff/pending` as a tool row. In its place, `make registers`
+reads each family's `6_final.v` with the Liberty of its cells and fails on any flip-flop or latch
+(`python -m ulox.registers`).
+
 ## Results
 
-`make block` at commit 6c9f42a on 8 cores:
+`signoff run signoff/block.toml -D family=...` at commit 478aeff on 8 cores, after `make blocks`
+and `make lib`. Both variants end SIGNOFF OPEN, with crossings as the only open item.
 
-| figure | value |
-|---|---|
-| instances of the netlist | 32 (17 ulox_inv_1, 5 each of the three XOR2 and XNOR2 cells) |
-| taps and fillers | 4 taps and 110 fillers, all ulox_tap |
-| core | 18.4 x 16.66 um, 7 rows, 306.544 um2 |
-| utilisation | 59.3 % of the core for the netlist's cells, 60.7 % with the taps |
-| detailed route | 0 violations |
-| wall time | 58 s |
+| figure | all | kit |
+|---|---|---|
+| cells of the netlist | 17 ulox_inv_1, 5 each of ulox_xor2_aoi_1, ulox_xnor2_oai_1 and ulox_xor2_tg_1 | 17 buf_2, 14 xnor2_1, 1 xor2_1 |
+| core | 18.4 x 16.66 um, 306.54 um2 | 18.86 x 16.32 um, 307.80 um2 |
+| cell area (no taps or fillers) | 181.74 um2 | 216.46 um2 |
+| signal wire length | 201.4 um | 215.8 um |
+| worst setup slack, ss_100C_1v60 | 1.115 ns | 0.748 ns |
+| worst setup slack, tt_025C_1v80 | 1.604 ns | 1.570 ns |
+| worst setup slack, ff_n40C_1v95 | 1.841 ns | 1.923 ns |
+| worst hold slack (ff_n40C_1v95) | 0.333 ns | 0.343 ns |
+| power at tt_025C_1v80 | 0.211 mW | 0.322 mW |
+| sign-off time | 27 s | 30 s |
 
-The netlist's cells cover 17 x 3.2844 + 10 x 7.6636 + 5 x 9.8532 = 181.737 um2 by their LEF
-sizes, which is the instance area that the floorplan reports.
+The worst setup path at ss_100C_1v60 runs from one input to `parity` through five cells and the two
+port cells. In the all variant it is d[13], in13 (ulox_inv_1), l1_6 (ulox_xor2_tg_1), l2_3
+(ulox_xor2_aoi_1), l3_1 and l4_0 (ulox_xnor2_oai_1) and out0 (ulox_inv_1). In the kit variant it is
+d[15], a buf_2, four xnor2_1 and the output buf_2.
 
-signoff's routed check on that block passed every item: the uses of the five cells, LVS (184
-devices match) and DRC in Magic and KLayout.
+The Ulox cells are timed with the project's own Liberty and the kit's cells with the kit's. The
+kit's path is 1.73 times slower at ss_100C_1v60 than at tt_025C_1v80, and the all variant's 1.45
+times, so the comparison at the slow corner also holds the difference between the two
+characterisations.
+
+In the all variant the netlist's cells cover 17 x 3.2844 + 10 x 7.6636 + 5 x 9.8532 = 181.737 um2
+by their LEF sizes, which is the instance area that the floorplan reports. tapcell put four taps
+and the filler step 110 fillers, all ulox_tap. Detailed routing ended with 0 violations.
