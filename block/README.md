@@ -203,10 +203,13 @@ port cells. In the all variant it is d[13], in13 (ulox_inv_1), l1_6 (ulox_xor2_t
 (ulox_xor2_aoi_1), l3_1 and l4_0 (ulox_xnor2_oai_1) and out0 (ulox_inv_1). In the kit variant it is
 d[15], a buf_2, four xnor2_1 and the output buf_2.
 
-The Ulox cells are timed with the project's own Liberty and the kit's cells with the kit's. The
-kit's path is 1.73 times slower at ss_100C_1v60 than at tt_025C_1v80, and the all variant's 1.45
-times, so the comparison at the slow corner also holds the difference between the two
-characterisations.
+The Ulox cells are timed with the project's Liberty and the kit's cells with the kit's. The kit's
+worst path is 1.73 times slower at ss_100C_1v60 than at tt_025C_1v80, and the all variant's 1.45
+times. The project's characteriser (`python -m ulox.char cell` on the xnor2_1 subcircuit of the
+kit's `sky130_fd_sc_hd.spice`, with no parasitics) gives the kit's xnor2_1 a ratio of 1.32 to 1.35
+between the same corners at a 0.15 ns input slew and 5 fF, where the kit's Liberty gives 1.49 to
+1.55. Part of the difference at the slow corner therefore comes from the two characterisations
+and not from the cells. The study measures the kit's cells on the project's own bench.
 
 In the all variant the netlist's cells cover 17 x 3.2844 + 10 x 7.6636 + 5 x 9.8532 = 181.737 um2
 by their LEF sizes, which is the instance area that the floorplan reports. tapcell put four taps
