@@ -28,6 +28,31 @@ def kit_lef():
     return registers.merge_lef([KIT_LEF])
 
 
+# Instances planted in copies of the clean cases, before the last endmodule
+DFXTP = """ sky130_fd_sc_hd__dfxtp_1 \\root_q$_DFF_P_  (.CLK(d[0]),
+    .D(root),
+    .Q());
+"""
+DLXTP = """ sky130_fd_sc_hd__dlxtp_1 root_latch (.D(root),
+    .GATE(d[1]),
+    .Q());
+"""
+NAND2 = """ ulox_nand2_1 _08_ (.A(d[0]),
+    .B(d[1]),
+    .Y());
+"""
+SPARE = """ ulox_spare spare0 ();
+"""
+
+
+def planted(folder: Path, case: str, instance: str, name: str) -> Path:
+    """A copy of a case with one more instance at the end of its last module."""
+    head, tail = (CASES / case).read_text().rsplit("endmodule", 1)
+    path = folder / name
+    path.write_text(head + instance + "endmodule" + tail)
+    return path
+
+
 def run(capsys, *args) -> tuple[int, list[str]]:
     progress = capsys.readouterr().out
     status = registers.main([str(a) for a in args])
@@ -48,9 +73,10 @@ def test_clean_kit_netlist_passes(capsys):
                                "CORE WELLTAP") for line in lines)
 
 
-def test_one_flip_flop_fails(capsys):
+def test_one_flip_flop_fails(capsys, tmp_path):
     print("checking that one dfxtp_1 added to the clean netlist fails")
-    status, lines = run(capsys, CASES / "kit_dfxtp.v", "--liberty", KIT_LIBERTY, "--lef", KIT_LEF)
+    netlist = planted(tmp_path, "kit_clean.v", DFXTP, "kit_dfxtp.v")
+    status, lines = run(capsys, netlist, "--liberty", KIT_LIBERTY, "--lef", KIT_LEF)
     assert status == 1
     assert lines[-1] == "registers: FAIL, 1 of 11 instances are of sequential or unknown cells"
     assert lines[-2].endswith("kit_dfxtp.v:33: instance root_q$_DFF_P_ is of sequential cell "
@@ -58,18 +84,19 @@ def test_one_flip_flop_fails(capsys):
 
 
 # Kit cells through the module's own functions
-def test_latch_fails(kit_cells, kit_lef):
+def test_latch_fails(kit_cells, kit_lef, tmp_path):
     print("checking that a dlxtp_1 latch fails")
-    result = registers.check(CASES / "kit_dlxtp.v", kit_cells, kit_lef)
+    result = registers.check(planted(tmp_path, "kit_clean.v", DLXTP, "kit_dlxtp.v"), kit_cells, kit_lef)
     assert len(result.failures) == 1
     assert "instance root_latch is of sequential cell sky130_fd_sc_hd__dlxtp_1 (latch group)" \
         in result.failures[0]
 
 
-def test_unknown_cell_fails(kit_cells, kit_lef):
+def test_unknown_cell_fails(kit_cells, kit_lef, tmp_path):
     print("checking that ulox_nand2_1, in neither the kit's Liberty nor its LEF, fails")
-    result = registers.check(CASES / "kit_unknown.v", kit_cells, kit_lef)
-    assert result.failures == [f"{CASES / 'kit_unknown.v'}:33: instance _08_ is of cell "
+    netlist = planted(tmp_path, "kit_clean.v", NAND2, "kit_unknown.v")
+    result = registers.check(netlist, kit_cells, kit_lef)
+    assert result.failures == [f"{netlist}:33: instance _08_ is of cell "
                                "ulox_nand2_1, which no Liberty or LEF file holds"]
 
 
@@ -105,11 +132,11 @@ def test_flip_flop_in_submodule_fails(kit_cells):
         in result.failures[0]
 
 
-def test_end_cap_passes_and_core_cell_fails(kit_cells):
+def test_end_cap_passes_and_core_cell_fails(kit_cells, tmp_path):
     print("checking that a LEF's CLASS ENDCAP passes and its CLASS CORE does not")
     lef = registers.merge_lef([CASES / "physical.lef"])
     assert registers.check(CASES / "physical.v", kit_cells, lef).passed
-    result = registers.check(CASES / "physical_spare.v", kit_cells, lef)
+    result = registers.check(planted(tmp_path, "physical.v", SPARE, "physical_spare.v"), kit_cells, lef)
     assert len(result.failures) == 1
     assert "ulox_spare, which no Liberty file holds, and whose CLASS in physical.lef is CORE" \
         in result.failures[0]
