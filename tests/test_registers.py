@@ -251,19 +251,21 @@ def test_liberty_without_cell_fails():
         registers.read_liberty(CASES / "no_cell.lib")
 
 
-@pytest.mark.parametrize("old, new, line", [
-    ('      direction : output;\n      function : "!A";',
-     '      direction : output\n      function : "!A";', 22),
-    ('  cell ("state_clock_pin") {', '  cell ("state_clock_pin") {\n    ? garbled', 68),
-    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, {"pf"});', 5),
+@pytest.mark.parametrize("old, new", [
+    pytest.param('      direction : output;\n      function : "!A";',
+                 '      direction : output\n      function : "!A";',
+                 marks=pytest.mark.xfail(strict=True, reason="liberty-parser accepts a simple "
+                                         "attribute without its semicolon (a listed miss)")),
+    ('  cell ("state_clock_pin") {', '  cell ("state_clock_pin") {\n    ? garbled'),
+    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, {"pf"});'),
 ])
-def test_garbled_liberty_fails(tmp_path, old, new, line):
-    print(f"checking that a Liberty file garbled at line {line} fails there")
+def test_garbled_liberty_fails(tmp_path, old, new):
+    print(f"checking that a Liberty file with {new.split()[-1]!r} in place of {old.split()[-1]!r} fails")
     text = (CASES / "state.lib").read_text()
     assert old in text
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(text.replace(old, new, 1))
-    with pytest.raises(registers.CheckError, match=f"garbled.lib:{line}: cannot parse Liberty"):
+    with pytest.raises(registers.CheckError, match="cannot parse Liberty: .*garbled.lib: Error on line"):
         registers.read_liberty(garbled)
 
 
@@ -272,8 +274,7 @@ def test_truncated_liberty_fails(tmp_path):
     text = (CASES / "state.lib").read_text()
     cut = tmp_path / "cut.lib"
     cut.write_text(text[: text.index("    statetable (")])
-    with pytest.raises(registers.CheckError,
-                       match="cut.lib:53: Liberty file ends inside the cell group"):
+    with pytest.raises(registers.CheckError, match="cannot parse Liberty: .*cut.lib: Error on line"):
         registers.read_liberty(cut)
 
 

@@ -8,6 +8,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ulox.char import liberty as liberty_files
+
 # Liberty groups that hold state
 STATE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 PIN_GROUPS = ("pin", "bus", "bundle")
@@ -73,123 +75,16 @@ def _line_text(text: str, line: int) -> str:
 
 # Liberty
 
-LIBERTY_TOKEN = re.compile(r"""
-    (?P<space>(?:\s|\\\r?\n)+)
-  | (?P<comment>/\*.*?\*/)
-  | (?P<string>"(?:[^"\\\n]|\\.)*")
-  | (?P<punct>[(){}:;,])
-  | (?P<word>[^\s(){}:;,"\\/]+(?:/(?!\*)[^\s(){}:;,"\\/]*)*)
-  | (?P<bad>.)
-""", re.S | re.X)
-
-
-def _liberty_tokens(text: str, path: Path):
-    line = 1
-    for match in LIBERTY_TOKEN.finditer(text):
-        kind = match.lastgroup
-        value = match.group()
-        if kind == "bad":
-            raise CheckError(f"{path}:{line}: cannot parse Liberty line: {_line_text(text, line)}")
-        if kind not in ("space", "comment"):
-            yield kind, value, line
-        line += value.count("\n")
-
-
-@dataclass
-class _Group:
-    kind: str
-    args: list[str]
-    line: int
-    attributes: dict[str, str] = field(default_factory=dict)
-    groups: list["_Group"] = field(default_factory=list)
-
-
-def _parse_liberty(text: str, path: Path) -> _Group:
-    tokens = list(_liberty_tokens(text, path))
-    position = 0
-
-    def fail(line: int) -> CheckError:
-        return CheckError(f"{path}:{line}: cannot parse Liberty line: {_line_text(text, line)}")
-
-    def take(*expected: str) -> tuple[str, str, int]:
-        nonlocal position
-        if position >= len(tokens):
-            last = tokens[-1][2] if tokens else 1
-            raise CheckError(f"{path}:{last}: Liberty file ends inside a statement or group")
-        token = tokens[position]
-        if expected and token[1] not in expected:
-            raise fail(token[2])
-        position += 1
-        return token
-
-    def peek() -> str | None:
-        return tokens[position][1] if position < len(tokens) else None
-
-    def statement(parent: _Group | None) -> _Group | None:
-        kind, name, line = take()
-        if kind != "word":
-            raise fail(line)
-
-        # name : value ;
-        if peek() == ":":
-            take(":")
-            value = []
-            while peek() != ";":
-                token_kind, word, token_line = take()
-                if token_kind not in ("word", "string"):
-                    raise fail(token_line)
-                value.append(word)
-            if not value:
-                raise fail(line)
-            take(";")
-            if parent is not None:
-                parent.attributes[name] = " ".join(value)
-            return None
-
-        # name (arguments) followed by a group body or a semicolon
-        take("(")
-        args = []
-        while peek() != ")":
-            token_kind, value, token_line = take()
-            if token_kind not in ("word", "string") and value != ",":
-                raise fail(token_line)
-            if value != ",":
-                args.append(value.strip('"'))
-        take(")")
-        if peek() == "{":
-            take("{")
-            group = _Group(name, args, line)
-            while peek() != "}":
-                if peek() is None:
-                    raise CheckError(f"{path}:{line}: Liberty file ends inside the {name} group "
-                                     "that opens here")
-                child = statement(group)
-                if child is not None:
-                    group.groups.append(child)
-            take("}")
-            return group
-        if peek() == ";":
-            take(";")
-        return None
-
-    if not tokens:
-        raise CheckError(f"{path}: empty Liberty file")
-    library = statement(None)
-    if library is None or library.kind != "library":
-        raise CheckError(f"{path}: not a Liberty library (no library group at line 1)")
-    if position != len(tokens):
-        raise fail(tokens[position][2])
-    return library
-
-
-def _state_of(group: _Group) -> list[str]:
+def _state_of(group) -> list[str]:
     found = []
     for child in group.groups:
-        if child.kind in STATE_GROUPS:
-            found.append(f"{child.kind} group")
-        elif child.kind in PIN_GROUPS:
-            if child.attributes.get("clock", "").strip('"').lower() == "true":
-                found.append(f"{child.kind} {','.join(child.args)} with clock : true")
+        if child.group_name in STATE_GROUPS:
+            found.append(f"{child.group_name} group")
+        elif child.group_name in PIN_GROUPS:
+            clock = child.get("clock")
+            if clock is not None and liberty_files.text(clock).lower() == "true":
+                names = ",".join(liberty_files.text(arg) for arg in child.args)
+                found.append(f"{child.group_name} {names} with clock : true")
         found.extend(_state_of(child))
     return found
 
@@ -197,14 +92,17 @@ def _state_of(group: _Group) -> list[str]:
 def read_liberty(path: Path) -> dict[str, LibertyCell]:
     """Every cell of one Liberty file, with what makes it sequential."""
     path = Path(path)
-    library = _parse_liberty(_read(path, "Liberty"), path)
-    cells = {}
-    for group in library.groups:
-        if group.kind != "cell":
-            continue
-        if len(group.args) != 1:
-            raise CheckError(f"{path}:{group.line}: cell group without one name")
-        cells[group.args[0]] = LibertyCell(group.args[0], path, _state_of(group))
+    _read(path, "Liberty")
+    try:
+        library = liberty_files.read_liberty(path)
+        cells = {}
+        for group in library.get_groups("cell"):
+            if len(group.args) != 1:
+                raise CheckError(f"{path}: cell group without one name")
+            name = liberty_files.text(group.args[0])
+            cells[name] = LibertyCell(name, path, _state_of(group))
+    except liberty_files.LibertyError as error:
+        raise CheckError(f"cannot parse Liberty: {error}") from None
     if not cells:
         raise CheckError(f"{path}: Liberty file holds no cell")
     return cells
