@@ -182,8 +182,10 @@ reads each family's `6_final.v` with the Liberty of its cells and fails on any f
 
 ## Results
 
-`signoff run signoff/block.toml -D family=...` at commit 478aeff on 8 cores, after `make blocks`
-and `make lib`. Both variants end SIGNOFF OPEN, with crossings as the only open item.
+`make test` ran `signoff run signoff/block.toml -D family=...` on clean clones at commit 37485e3
+(2 cores) and 309fe1b (8 cores), and both gave the figures below. Both variants end SIGNOFF OPEN,
+with crossings as the only open item. The slack at each corner and the paths are read from the
+timing reports of the same runs in `build/signoff/block-FAMILY/timing/func/`.
 
 | figure | all | kit |
 |---|---|---|
@@ -196,7 +198,8 @@ and `make lib`. Both variants end SIGNOFF OPEN, with crossings as the only open 
 | worst setup slack, ff_n40C_1v95 | 1.841 ns | 1.923 ns |
 | worst hold slack (ff_n40C_1v95) | 0.333 ns | 0.343 ns |
 | power at tt_025C_1v80 | 0.211 mW | 0.322 mW |
-| sign-off time | 27 s | 30 s |
+| sign-off time, 2 cores | 66 s | 67 s |
+| sign-off time, 8 cores | 29 s | 29 s |
 
 The worst setup path at ss_100C_1v60 runs from one input to `parity` through five cells and the two
 port cells. In the all variant it is d[13], in13 (ulox_inv_1), l1_6 (ulox_xor2_tg_1), l2_3
