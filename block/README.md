@@ -185,7 +185,7 @@ reads each family's `6_final.v` with the Liberty of its cells and fails on any f
 `make test` ran `signoff run signoff/block.toml -D family=...` on clean clones at commit 37485e3
 (2 cores) and 309fe1b (8 cores), and both gave the figures below. Both variants end SIGNOFF OPEN,
 with crossings as the only open item. The slack at each corner and the paths are read from the
-timing reports of the same runs in `build/signoff/block-FAMILY/timing/func/`.
+timing reports of the 8-core run (`build/signoff/block-FAMILY/timing/func/`).
 
 | figure | all | kit |
 |---|---|---|
