@@ -53,6 +53,15 @@ def planted(folder: Path, case: str, instance: str, name: str) -> Path:
     return path
 
 
+def edited(folder: Path, case: str, old: str, new: str, name: str) -> Path:
+    """A copy of a case with one piece of its text replaced."""
+    text = (CASES / case).read_text()
+    assert old in text
+    path = folder / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
 def run(capsys, *args) -> tuple[int, list[str]]:
     progress = capsys.readouterr().out
     status = registers.main([str(a) for a in args])
@@ -124,9 +133,11 @@ def test_hierarchy_is_not_a_cell(kit_cells):
                                    "sky130_fd_sc_hd__xor2_1": 1}
 
 
-def test_flip_flop_in_submodule_fails(kit_cells):
+def test_flip_flop_in_submodule_fails(kit_cells, tmp_path):
     print("checking that a dfxtp_1 inside the submodule fails")
-    result = registers.check(CASES / "hier_dfxtp.v", kit_cells, {})
+    netlist = edited(tmp_path, "hier_clean.v", " sky130_fd_sc_hd__inv_1 _2_ (.A(x),\n    .Y(",
+                     " sky130_fd_sc_hd__dfxtp_1 _2_ (.CLK(A),\n    .D(x),\n    .Q(", "hier_dfxtp.v")
+    result = registers.check(netlist, kit_cells, {})
     assert len(result.failures) == 1
     assert "hier_dfxtp.v:29: instance _2_ is of sequential cell sky130_fd_sc_hd__dfxtp_1" \
         in result.failures[0]
@@ -184,11 +195,12 @@ def test_sequential_in_either_file_wins(order):
 
 
 # Inputs that can't be judged
-def test_garbled_netlist_line_fails(capsys):
+def test_garbled_netlist_line_fails(capsys, tmp_path):
     print("checking that a stray character in a connection fails with its line")
-    status, lines = run(capsys, CASES / "kit_garbled.v", "--liberty", CASES / "state.lib")
+    netlist = edited(tmp_path, "kit_clean.v", "    .B(d[3]),\n", "    .B(d[3]) ?,\n", "kit_garbled.v")
+    status, lines = run(capsys, netlist, "--liberty", CASES / "state.lib")
     assert status == 2
-    assert lines == [f"registers: ERROR, {CASES / 'kit_garbled.v'}:17: cannot parse netlist "
+    assert lines == [f"registers: ERROR, {netlist}:17: cannot parse netlist "
                      "line: .B(d[3]) ?,"]
 
 
@@ -201,10 +213,7 @@ def test_garbled_netlist_line_fails(capsys):
 ])
 def test_broken_statement_fails(tmp_path, kit_cells, old, new, message):
     print(f"checking that {old!r} written as {new!r} fails")
-    text = (CASES / "kit_clean.v").read_text()
-    assert old in text
-    netlist = tmp_path / "broken.v"
-    netlist.write_text(text.replace(old, new, 1))
+    netlist = edited(tmp_path, "kit_clean.v", old, new, "broken.v")
     with pytest.raises(registers.CheckError) as error:
         registers.check(netlist, kit_cells, {})
     assert str(error.value) == f"{netlist}{message}"
