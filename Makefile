@@ -36,7 +36,7 @@ MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef pin-access docs views extract lib verilog platform block blocks flow registers unit signoff test check-tools flexcell-probe tap-corner clean
+.PHONY: all venv gds lef pin-access docs views extract lib verilog platform map block blocks flow registers unit signoff report test check-tools flexcell-probe tap-corner clean
 
 all: venv gds lef extract lib verilog
 
@@ -83,13 +83,15 @@ platform: $(STAMP)
 	$(PY) -m ulox.platform
 
 # Places and routes ulox_parity with OpenROAD-flow-scripts: FAMILY=all (the default) on every row
-# cell (block/ulox_block_all.v), FAMILY=kit on stock sky130hd from the RTL; `make blocks` runs
-# every family. block/README.md names the steps left out. The flow runs on BLOCK_CORES threads
-# whatever the machine, so that the layout, and the figures that runs/signoff.csv records, are the
-# same on 2 cores and on 8.
+# cell (block/ulox_block_all.v), FAMILY=aoi or tg on one family's cells (`make map`), FAMILY=kit on
+# stock sky130hd from the RTL; `make blocks` runs every family. block/README.md names the steps left
+# out. The flow runs on BLOCK_CORES threads whatever the machine, so that the layout, and the
+# figures that runs/signoff.csv records, are the same on 2 cores and on 8.
 FAMILY ?= all
-FAMILIES := all kit
+FAMILIES := all kit aoi tg
+MAPPED_FAMILIES := aoi tg
 BLOCK_CORES := 2
+DESIGN_JSON := designs/ulox_parity.json
 block: platform
 	@$(MAKE) flow FAMILY=$(FAMILY)
 
@@ -99,15 +101,31 @@ blocks: platform
 flow:
 	@case " $(FAMILIES) " in *" $(FAMILY) "*) ;; *) echo "flow: FAMILY=$(FAMILY) is none of $(FAMILIES)" >&2; exit 1;; esac
 	rm -rf build/block/$(FAMILY)
+	@case " $(MAPPED_FAMILIES) " in *" $(FAMILY) "*) $(MAKE) map FAMILY=$(FAMILY);; esac
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/$(FAMILY).mk) \
 	  WORK_HOME=$(abspath build/block/$(FAMILY)) NUM_CORES=$(BLOCK_CORES)
+
+# Maps the design's RTL onto one family's cells with Yosys (block/map/FAMILY.v), with an inverter at
+# each port, into the netlist that the flow takes. Yosys's abc can hang where TMPDIR is long and
+# TERM is unset, so it runs with TMPDIR=/tmp.
+map:
+	@case " $(MAPPED_FAMILIES) " in *" $(FAMILY) "*) ;; *) echo "map: FAMILY=$(FAMILY) is none of $(MAPPED_FAMILIES)" >&2; exit 1;; esac
+	mkdir -p build/block/$(FAMILY)/map
+	DESIGN=$(DESIGN_JSON) MAP=block/map/$(FAMILY).v LIBERTY=lib/ulox__tt_027C_1v80.lib \
+	  OUT=build/block/$(FAMILY)/map/ulox_parity.v TMPDIR=/tmp \
+	  yosys -q -l build/block/$(FAMILY)/map/yosys.log -c block/map/map.tcl
+	@cat build/block/$(FAMILY)/map/ulox_parity.stat
 
 # signoff's crossings check cannot judge a block with no register, so this stands in: each family's
 # final netlist must hold no flip-flop or latch.
 KIT_LIB_DIR = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib
 flow_platform.all := ulox7t
 flow_platform.kit := sky130hd
+flow_platform.aoi := ulox7t
+flow_platform.tg := ulox7t
 liberty.all = lib/ulox__tt_025C_1v80.lib $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+liberty.aoi = $(liberty.all)
+liberty.tg = $(liberty.all)
 liberty.kit = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 registers: $(STAMP)
 	$(foreach f,$(FAMILIES),$(PY) -m ulox.registers build/block/$(f)/results/$(flow_platform.$(f))/ulox_parity/base/6_final.v \
@@ -127,9 +145,10 @@ tap-corner: $(STAMP)
 unit: $(STAMP)
 	$(PY) -m pytest -q tests
 
-# The library's sign-off, then the block's for each family. Each signoff run prints its verdict
-# last, and the rows of signoff/pending follow them all. Exits with the worst status (0 PASS or
-# OPEN, 1 FAIL, 2 ERROR); make itself then exits 2 for any non-zero.
+# The library's sign-off, then the block's for each family and, when every run passed or is open,
+# the block report. Each signoff run prints its verdict last, and the rows of signoff/pending follow
+# them all. Exits with the worst status (0 PASS or OPEN, 1 FAIL or a failed report, 2 ERROR); make
+# itself then exits 2 for any non-zero.
 signoff:
 	@status=0; \
 	run() { \
@@ -139,6 +158,7 @@ signoff:
 	}; \
 	run $(SIGNOFF_CONFIG); \
 	for f in $(FAMILIES); do run $(BLOCK_CONFIG) -D family=$$f; done; \
+	if [ $$status -eq 0 ]; then $(MAKE) report || status=1; fi; \
 	if [ -f $(PENDING) ]; then \
 	  rows=$$(grep -v -E '^[[:space:]]*(#|$$)' $(PENDING) || true); \
 	  n=$$(printf '%s' "$$rows" | grep -c . || true); \
@@ -148,6 +168,10 @@ signoff:
 	  echo "$(PENDING): no such file, so no open rows"; \
 	fi; \
 	exit $$status
+
+# reports/block.md from the block's sign-off runs: slack at each corner, worst paths, areas
+report: $(STAMP)
+	$(PY) -m ulox.block_report $(FAMILIES)
 
 # Each step in order, timed; the first that fails stops the test before the sign-off.
 test:

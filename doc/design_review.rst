@@ -276,8 +276,13 @@ OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
      - Each family maps $_XOR_, $_XNOR_ and $_NOT_ onto its cells with a techmap file of the
        block's, and ORFS takes that netlist through SYNTH_NETLIST_FILES. ABC is tried again once
        ulox_nand2_1 and ulox_nor2_1 exist.
-     - Not built yet: the family blocks (issue 18). ``brief:block:family_aoi`` and
-       ``brief:block:family_tg`` stay open.
+     - block/map/map.tcl maps the RTL after ``synth -flatten`` with block/map/aoi.v or tg.v, and
+       block/aoi.mk and tg.mk hand the netlist to the flow (issue 18). tests/test_block_map.py
+       requires that each map gives the family's cells alone, an inverter at every port, and a
+       failure when a gate is left unmapped or a map, or the design, is missing or garbled. The
+       faults swap_aoi_map and swap_tg_map of signoff/block/aoi.toml and tg.toml must fail
+       signoff's rtl check, and both were caught in ``make test``. Both families were signed off
+       with crossings as the only open item.
    * - D18
      - A kind-block run of ulox_parity with a virtual clock stops in the crossings check with
        "no clock of the SDC reaches a register". An error fails the run.
@@ -299,7 +304,9 @@ OpenSTA. A trial of the block flow on a platform staged from sky130hd added D22.
      - The lock part is in place: signoff/block.limits.toml was copied in with the locked list
        (commit 3cb228d), and ``signoff lock`` gave LOCK PASS. block/ulox_block_all.v puts
        ulox_inv_1 at each of its 17 ports (issue 16), and signoff's electrical check passed on
-       them in the all variant's kind-block sign-off (issue 17).
+       them in the all variant's kind-block sign-off (issue 17). The family maps put one at each
+       port through block/map/ports.v, and electrical passed on the aoi and tg variants too
+       (issue 18).
    * - D20
      - An ODB whose block is ulox_block_all, checked against the top ulox_parity, fails
        placement, routing, timing, DRC, LVS and power ("the layout is of ulox_block_all, and
@@ -364,9 +371,12 @@ behaviour.
      - high: a Ulox family would be timed partly on kit cells
      - Each Ulox family's DONT_USE_CELLS also holds sky130_fd_sc_hd__*, and reports/block.md
        fails a Ulox variant whose netlist holds a kit cell.
-     - In part: block/all.mk sets the glob (issue 16), and ``make registers`` lists the cells of
-       each variant's final netlist. The families and reports/block.md are not built yet
-       (issue 18).
+     - block/ulox.mk sets the glob for every Ulox variant (issues 16 and 18). ``make report``
+       (ulox/block_report.py) counts the cells of each variant's final netlist and fails when a
+       variant other than kit holds a sky130_fd_sc_hd__ cell. tests/test_block_report.py plants
+       one in a copy of the all variant's netlist, which must fail. No variant holds one in the
+       runs of issue 18. ABC maps no Ulox family yet, so the glob is tried again with
+       ulox_nand2_1 and ulox_nor2_1 (issue 23).
    * - D24
      - A drive-2 deck takes 2.2 times the CPU time of a drive-1 deck, and with tt_025C_1v80 and
        ff_n40C_1v95 in signoff/ulox.toml a spec row that names no corner runs at all four.
@@ -385,8 +395,9 @@ behaviour.
      - In part: ``make platform`` writes the kit variant's dont-use list from the kit's Liberty
        with every cell but inv_1, buf_2, nand2_1, nor2_1, xor2_1, xor2_2, xnor2_1, conb_1 and
        the flow's own (ulox/platform.py, tested in tests/test_platform.py). The kit variant of
-       ulox_parity mapped to 14 xnor2_1 and 1 xor2_1 (issue 17). reports/block.md is not
-       written yet (issue 18).
+       ulox_parity mapped to 14 xnor2_1 and 1 xor2_1 (issue 17). reports/block.md gives the
+       count of each cell, and so of each function and drive, in every variant's final netlist
+       (issue 18).
    * - D26
      - With sf and fs Liberty written to build/lib, signoff's rebuilt check found two committed
        files and four built.

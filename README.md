@@ -14,9 +14,10 @@ installs the pinned packages of `pyproject.toml` into it):
 
 `make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `tap-corner`, `lef`,
 `pin-access`, `extract`, `lib`, `verilog`, `blocks`, `registers`, then `signoff run
-signoff/ulox.toml` and `signoff run signoff/block.toml` for each family of the block. It prints
-the time of each step and, after the last verdict, the rows of `signoff/pending`. It fails when
-pytest fails or when any signoff run says FAIL or ERROR. `make clean` removes `build/`.
+signoff/ulox.toml`, `signoff run signoff/block.toml` for each family of the block, and `report`.
+It prints the time of each step and, after the last verdict, the rows of `signoff/pending`. It
+fails when pytest fails, when any signoff run says FAIL or ERROR, or when the block report cannot
+be written. `make clean` removes `build/`.
 
 ## Tools
 
@@ -176,14 +177,17 @@ not with c4m-flexcell's generator.
 signoff's cell checks never place a cell, so the library is also judged by a block: ulox_parity, a
 16-bit parity tree, placed and routed by OpenROAD-flow-scripts. Its all variant uses every row
 cell, and signoff's routed check requires that its GDS passes the kit's DRC in Magic and KLayout
-and LVS. Each variant is also signed off as kind block, with the RTL, a testbench and timing at
-the kit's three corners, and the kit variant is the same RTL on the kit's own cells.
+and LVS. The aoi and tg variants map the RTL onto one XOR2 family each, and the kit variant is the
+same RTL on the kit's own cells. Each variant is signed off as kind block, with the RTL, a
+testbench and timing at the kit's three corners, and `reports/block.md` compares them.
 
     make platform            # stages the flow's platform, build/platform/ulox7t
     make block               # places and routes the all variant in build/block/all (about a minute)
-    make blocks              # every variant: all and kit
+    make block FAMILY=aoi    # the aoi family, mapped by `make map` first (also tg and kit)
+    make blocks              # every variant: all, kit, aoi and tg
     make registers           # each variant's final netlist holds no flip-flop or latch
     signoff run signoff/block.toml -D family=kit
+    make report              # reports/block.md from the four sign-off runs
 
 `block/README.md` describes the variants, the platform, the flow's steps that the library cannot
 serve yet, the sign-off and the block's figures.

@@ -7,12 +7,16 @@ RTL, its testbench and the constraints of `block/constraint.sdc`:
 | family | netlist | platform | flow settings |
 |---|---|---|---|
 | all | `ulox_block_all.v`, a structural netlist with every row cell of the library | ulox7t, staged from sky130hd with the library's views | `all.mk` |
+| aoi | the RTL mapped onto ulox_xor2_aoi_1, ulox_xnor2_oai_1 and ulox_inv_1 (`map/aoi.v`) | ulox7t | `aoi.mk` |
+| tg | the RTL mapped onto ulox_xor2_tg_1 and ulox_inv_1 (`map/tg.v`) | ulox7t | `tg.mk` |
 | kit | the RTL, synthesised by the flow onto the kit's cells | stock sky130hd | `kit.mk` |
+
+The aoi and tg families compare the two XOR2 topologies in the same block, and the kit variant is
+the reference for both. The three Ulox variants share the settings of `ulox.mk`.
 
 The all variant is also the library's routed block, which signoff's routed check reads
 (`[routed]` in `signoff/ulox.toml`). That check requires that the block uses each row cell as now
-drawn, and that its GDS passes the kit's DRC in Magic and KLayout and LVS. The aoi and tg
-families, the RTL mapped onto one XOR2 topology each, are not built yet.
+drawn, and that its GDS passes the kit's DRC in Magic and KLayout and LVS.
 
 ## RTL
 
@@ -59,8 +63,8 @@ The RTL has no procedure or branch, so coverage is measured as toggles of `d` an
 
 ## Structural netlist
 
-ABC cannot map a library of XOR2, XNOR2 and INV cells alone, so the routed block is the structural
-netlist `ulox_block_all.v`. Its module is named ulox_parity, after the RTL's top, and ulox_block_all
+The library's routed block must use every row cell, which no synthesis does by itself, so it is
+the structural netlist `ulox_block_all.v`. Its module is named ulox_parity, after the RTL's top, and ulox_block_all
 names only the file and the run folder. The tree's levels are split across the three XOR2 and XNOR2
 topologies:
 
@@ -81,15 +85,39 @@ The netlist's equality with rtl/ulox_parity.sv is proved by signoff's rtl check 
 signed off as kind block (`signoff/block.toml`). Every routed block (the family blocks too) must be
 proved equal to its RTL, ignoring only the constant spare outputs that tie cells drive.
 
+## Family maps
+
+ABC cannot map a library of XOR2, XNOR2 and INV cells alone, because it finds no AND2 or NAND2
+cell. The aoi and tg families are therefore mapped by Yosys's own `techmap` before the flow, and
+the flow takes the mapped netlist through SYNTH_NETLIST_FILES. `make map FAMILY=aoi` (or tg) runs
+`map/map.tcl`, which does the following:
+
+1. It reads the design's RTL (the top and files of `designs/ulox_parity.json`), with the
+   library's cells as black boxes.
+2. It puts a ulox_inv_1 at every port bit as the port buffer, and a generic inverter beside each
+   to keep the function (`map/ports.v`).
+3. It runs `synth -flatten`, which folds those generic inverters into the XOR and XNOR gates.
+   The parity tree becomes 15 $_XOR_ and $_XNOR_ gates.
+4. It maps $_XOR_, $_XNOR_ and $_NOT_ onto the family's cells with the family's techmap file and
+   stops if any generic gate is left.
+
+| family | $_XOR_ | $_XNOR_ | $_NOT_ |
+|---|---|---|---|
+| aoi | ulox_xor2_aoi_1 | ulox_xnor2_oai_1 | ulox_inv_1 |
+| tg | ulox_xor2_tg_1 | ulox_xor2_tg_1 and ulox_inv_1 | ulox_inv_1 |
+
+The mapped netlist and Yosys's cell count are in `build/block/FAMILY/map/`. The tg family has no
+XNOR2 cell yet, so each XNOR costs it an inverter.
+
 ## Running the flow
 
     make block               # the all variant
-    make block FAMILY=kit    # the kit variant
+    make block FAMILY=aoi    # the aoi family (also tg and kit)
     make blocks              # every family, one after another
 
-`make block` first runs `make platform`, then OpenROAD-flow-scripts with `block/FAMILY.mk`. The
-flow always runs on two threads (`BLOCK_CORES` in the Makefile), so that a machine with more cores
-builds the same layout and signoff's record check finds the same figures. The run folder is
+`make block` first runs `make platform`, then `make map` for the aoi and tg families, then
+OpenROAD-flow-scripts with `block/FAMILY.mk`. The flow always runs on two threads (`BLOCK_CORES`
+in the Makefile), so that a machine with more cores builds the same layout and signoff's record check finds the same figures. The run folder is
 `build/block/FAMILY`, which is emptied first, and the final views are in
 `build/block/FAMILY/results/PLATFORM/ulox_parity/base/` (`6_final.odb`, `6_final.gds`,
 `6_final.v`), with PLATFORM ulox7t or sky130hd. `make test` runs `make blocks` before the sign-off.
@@ -134,13 +162,14 @@ synthesised netlist, so `kit.mk` asks for 35 % utilisation to end near the all v
 
 ## Steps left out
 
-The library has no buffer, tie cell, clock buffer or diode yet, so the flow cannot repair or buffer:
+The library has no buffer, tie cell, clock buffer or diode yet, so the flow cannot repair or buffer.
+`ulox.mk` leaves out these steps for every Ulox variant:
 
 | step | setting | reason |
 |---|---|---|
 | timing repair in the floorplan | REMOVE_ABC_BUFFERS=1 | `repair_timing` stops with RSZ-0022 (no buffers found); `remove_buffers` finds no buffer in the netlist |
 | tie fan-out repair | SKIP_REPAIR_TIE_FANOUT=1 | the netlist has no constant and the library no tie cell |
-| port buffers | DONT_BUFFER_PORTS=1 | the netlist's own inverters buffer the ports |
+| port buffers | DONT_BUFFER_PORTS=1 | the netlist's own inverters buffer the ports (in the families, those of `map/ports.v`) |
 | timing-driven placement | GPL_TIMING_DRIVEN=0 | it runs `remove_buffers` and a virtual `repair_design`, which needs a buffer cell |
 | resize (`repair_design`) | no-op `block/flow/resize.tcl` | it needs a buffer cell |
 | clock tree | no-op `block/flow/cts.tcl` | the clock is virtual |
@@ -148,32 +177,44 @@ The library has no buffer, tie cell, clock buffer or diode yet, so the flow cann
 | timing repair after global routing | SKIP_INCREMENTAL_REPAIR=1 | it needs a buffer cell |
 | antenna repair | SKIP_ANTENNA_REPAIR=1, SKIP_ANTENNA_REPAIR_POST_DRT=1 | the library has no diode cell; the kind-block sign-off checks antennas |
 
-After the power grid, `block/flow/keep.tcl` marks every instance dont_touch. It is set after the
-grid because `global_connect` skips the power pins of a dont_touch instance.
+In the all variant, `block/flow/keep.tcl` marks every instance dont_touch after the power grid, so
+that the structural netlist stays as written. It is set after the grid because `global_connect`
+skips the power pins of a dont_touch instance. The families need no such mark, because no step
+that could change their netlist runs.
 
 ## Taps
 
 The tapcell distance is 14 um (the template page), and tapcell puts in-row taps twice that apart,
-27.6 um. In the run below the core's rows are 18.4 um long, so no row holds two taps. tapcell placed
-four taps, one in each R0 row, 13.8 um from the core's left edge. Each MX row shares its n-well with
+27.6 um. The cores of the Ulox variants are 17.9 to 21.2 um wide, so no row holds two taps. In the
+all variant tapcell placed four taps, one in each R0 row, 13.8 um from the core's left edge. Each MX row shares its n-well with
 the R0 row below it and its p-well with the R0 row above it.
 
 ## Sign-off
 
-    signoff run signoff/block.toml -D family=all
-    signoff run signoff/block.toml -D family=kit
+    signoff run signoff/block.toml -D family=all     # also aoi, tg and kit
+    make report                                     # reports/block.md from the four runs
 
 `signoff/block.toml` includes the locked limits (`signoff/block.limits.toml`) and the family's
-file in `signoff/block/`. The design, its RTL, testbench and constraints are named in
+file in `signoff/block/`. The Ulox variants include `signoff/block/ulox.toml` from theirs. The design, its RTL, testbench and constraints are named in
 `designs/ulox_parity.json`. signoff proves the final netlist equal to the RTL, simulates the
 testbench on the RTL and on both netlists, extracts parasitics and times the layout at
 ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95, and runs DRC, LVS, antenna, placement, routing,
-grid, power and IR checks. The all variant gives signoff the library's LEF, GDS and CDL as its
+grid, power and IR checks. The Ulox variants give signoff the library's LEF, GDS and CDL as their
 platform, and at each corner the library's Liberty with the kit's Liberty of that corner as
 extra_lib, because the constraints name the kit's sky130_fd_sc_hd__buf_2 as the ports' driver.
 
 The record check compares the main figures with `runs/signoff.csv`. After a change that moves
 them, run each family with `--record` and commit the file.
+
+The aoi and tg files each add a fault. A copy of the project takes the family's map with its XOR2
+and XNOR2 exchanged (`tests/cases/block_map/`), so that every gate gives the complement of its
+function, and runs `make block` for that family. signoff's rtl check must then find the block
+unequal to the RTL.
+
+| fault | family | map in the copy | must fail |
+|---|---|---|---|
+| swap_aoi_map | aoi | `aoi_swapped.v`: $_XOR_ on ulox_xnor2_oai_1, $_XNOR_ on ulox_xor2_aoi_1 | rtl |
+| swap_tg_map | tg | `tg_swapped.v`: the inverter after the XOR2 in place of the XNOR2 | rtl |
 
 signoff's crossings check stops on a design with no register ("no clock of the SDC reaches a
 register"), so its item stands in `signoff/pending` as a tool row. In its place, `make registers`
@@ -182,29 +223,29 @@ reads each family's `6_final.v` with the Liberty of its cells and fails on any f
 
 ## Results
 
-`make test` ran `signoff run signoff/block.toml -D family=...` on clean clones at commit 37485e3
-(2 cores) and 309fe1b (8 cores), and both gave the figures below. Both variants end SIGNOFF OPEN,
-with crossings as the only open item. The slack at each corner and the paths are read from the
-timing reports of the 8-core run (`build/signoff/block-FAMILY/timing/func/`).
+`make report` writes `reports/block.md` from the four sign-off runs: the worst setup slack at each
+corner, the core and cell areas, the cell count, the wire length and power, the cells of each final
+netlist, and the worst path at each corner. The page names the commit and the layout of each run.
+It fails when a run is missing, did not sign off whole (a verdict other than PASS or OPEN), lacks a
+figure or a timing report, or when the slack of a timing report differs from the run's figure. It
+also fails when a Ulox variant holds a kit cell.
 
-| figure | all | kit |
+Every variant ends SIGNOFF OPEN, with crossings as the only open item. The aoi family has the most
+slack at every corner. Its worst path at ss_100C_1v60 is six cells long, a port inverter, five
+XOR2 and XNOR2 gates and the output inverter, as in the all variant. The tg family has the least
+slack of the Ulox variants, because every XNOR of the tree costs it an inverter after a
+ulox_xor2_tg_1, so its worst path holds four ulox_xor2_tg_1 and six ulox_inv_1. The same
+inverters, and the larger TG cell, give it the largest core.
+
+The cell areas are the LEF sizes of the netlist's cells: ulox_inv_1 is 3.2844 um2, ulox_xor2_aoi_1
+and ulox_xnor2_oai_1 are 7.6636 um2, and ulox_xor2_tg_1 is 9.8532 um2. These give the figures
+that signoff reports:
+
+| variant | cells | cell area |
 |---|---|---|
-| cells of the netlist | 17 ulox_inv_1, 5 each of ulox_xor2_aoi_1, ulox_xnor2_oai_1 and ulox_xor2_tg_1 | 17 buf_2, 14 xnor2_1, 1 xor2_1 |
-| core | 18.4 x 16.66 um, 306.54 um2 | 18.86 x 16.32 um, 307.80 um2 |
-| cell area (no taps or fillers) | 181.74 um2 | 216.46 um2 |
-| signal wire length | 201.4 um | 215.8 um |
-| worst setup slack, ss_100C_1v60 | 1.115 ns | 0.748 ns |
-| worst setup slack, tt_025C_1v80 | 1.604 ns | 1.570 ns |
-| worst setup slack, ff_n40C_1v95 | 1.841 ns | 1.923 ns |
-| worst hold slack (ff_n40C_1v95) | 0.333 ns | 0.343 ns |
-| power at tt_025C_1v80 | 0.211 mW | 0.322 mW |
-| sign-off time, 2 cores | 66 s | 67 s |
-| sign-off time, 8 cores | 29 s | 29 s |
-
-The worst setup path at ss_100C_1v60 runs from one input to `parity` through five cells and the two
-port cells. In the all variant it is d[13], in13 (ulox_inv_1), l1_6 (ulox_xor2_tg_1), l2_3
-(ulox_xor2_aoi_1), l3_1 and l4_0 (ulox_xnor2_oai_1) and out0 (ulox_inv_1). In the kit variant it is
-d[15], a buf_2, four xnor2_1 and the output buf_2.
+| all | 17 x 3.2844 + 10 x 7.6636 + 5 x 9.8532 | 181.737 um2 |
+| aoi | 17 x 3.2844 + 15 x 7.6636 | 170.789 um2 |
+| tg | 26 x 3.2844 + 15 x 9.8532 | 233.192 um2 |
 
 The Ulox cells are timed with the project's Liberty and the kit's cells with the kit's. The kit's
 worst path is 1.73 times slower at ss_100C_1v60 than at tt_025C_1v80, and the all variant's 1.45
@@ -212,8 +253,8 @@ times. The project's characteriser (`python -m ulox.char cell` on the xnor2_1 su
 kit's `sky130_fd_sc_hd.spice`, with no parasitics) gives the kit's xnor2_1 a ratio of 1.32 to 1.35
 between the same corners at a 0.15 ns input slew and 5 fF, where the kit's Liberty gives 1.49 to
 1.55. Part of the difference at the slow corner therefore comes from the two characterisations
-and not from the cells. The study measures the kit's cells on the project's own bench.
+and not from the cells, so no ratio to the kit is taken until the kit's cells are timed with the
+project's characterisation. The study measures the kit's cells on the project's own bench.
 
-In the all variant the netlist's cells cover 17 x 3.2844 + 10 x 7.6636 + 5 x 9.8532 = 181.737 um2
-by their LEF sizes, which is the instance area that the floorplan reports. tapcell put four taps
-and the filler step 110 fillers, all ulox_tap. Detailed routing ended with 0 violations.
+In every Ulox variant detailed routing ended with 0 violations, and tapcell and the filler step
+added only ulox_tap.
