@@ -206,15 +206,15 @@ extra_lib, because the constraints name the kit's sky130_fd_sc_hd__buf_2 as the 
 The record check compares the main figures with `runs/signoff.csv`. After a change that moves
 them, run each family with `--record` and commit the file.
 
-The aoi and tg files each add a fault. A copy of the project takes the family's map with its XOR2
-and XNOR2 exchanged (`tests/cases/block_map/`), so that every gate gives the complement of its
-function, and runs `make block` for that family. signoff's rtl check must then find the block
+The aoi and tg files each add a fault. In a copy of the project a patch of `tests/faults/`
+exchanges the family's XOR2 and XNOR2 in its map, so that every gate gives the complement of its
+function, and `make block` rebuilds that family. signoff's rtl check must then find the block
 unequal to the RTL.
 
 | fault | family | map in the copy | must fail |
 |---|---|---|---|
-| swap_aoi_map | aoi | `aoi_swapped.v`: $_XOR_ on ulox_xnor2_oai_1, $_XNOR_ on ulox_xor2_aoi_1 | rtl |
-| swap_tg_map | tg | `tg_swapped.v`: the inverter after the XOR2 in place of the XNOR2 | rtl |
+| swap_aoi_map | aoi | $_XOR_ on ulox_xnor2_oai_1, $_XNOR_ on ulox_xor2_aoi_1 | rtl |
+| swap_tg_map | tg | the inverter after the XOR2 instead of the XNOR2 | rtl |
 
 signoff's crossings check stops on a design with no register ("no clock of the SDC reaches a
 register"), so its item stands in `signoff/pending` as a tool row. In its place, `make registers`
