@@ -230,7 +230,9 @@ It fails when a run is missing, did not sign off whole (a verdict other than PAS
 figure or a timing report, or when the slack of a timing report differs from the run's figure. It
 also fails when a Ulox variant holds a kit cell.
 
-Every variant ends SIGNOFF OPEN, with crossings as the only open item. The aoi family has the most
+In the CI run on 2 cores at commit 1aa2bd3, from which the committed `reports/block.md` comes,
+every variant ended SIGNOFF OPEN, with crossings as the only open item, and both family faults
+were caught. The aoi family has the most
 slack at every corner. Its worst path at ss_100C_1v60 is six cells long, a port inverter, five
 XOR2 and XNOR2 gates and the output inverter, as in the all variant. The tg family has the least
 slack of the Ulox variants, because every XNOR of the tree costs it an inverter after a
