@@ -64,9 +64,9 @@ The RTL has no procedure or branch, so coverage is measured as toggles of `d` an
 ## Structural netlist
 
 The library's routed block must use every row cell, which no synthesis does by itself, so it is
-the structural netlist `ulox_block_all.v`. Its module is named ulox_parity, after the RTL's top, and ulox_block_all
-names only the file and the run folder. The tree's levels are split across the three XOR2 and XNOR2
-topologies:
+the structural netlist `ulox_block_all.v`. Its module is named ulox_parity, after the RTL's top,
+and ulox_block_all names only the file and the run folder. The tree's levels are split across the
+three XOR2 and XNOR2 topologies:
 
 | level | instances | cells |
 |---|---|---|
@@ -117,10 +117,10 @@ XNOR2 cell yet, so each XNOR costs it an inverter.
 
 `make block` first runs `make platform`, then `make map` for the aoi and tg families, then
 OpenROAD-flow-scripts with `block/FAMILY.mk`. The flow always runs on two threads (`BLOCK_CORES`
-in the Makefile), so that a machine with more cores builds the same layout and signoff's record check finds the same figures. The run folder is
-`build/block/FAMILY`, which is emptied first, and the final views are in
-`build/block/FAMILY/results/PLATFORM/ulox_parity/base/` (`6_final.odb`, `6_final.gds`,
-`6_final.v`), with PLATFORM ulox7t or sky130hd. `make test` runs `make blocks` before the sign-off.
+in the Makefile), so that a machine with more cores builds the same layout and signoff's record
+check finds the same figures. The run folder is `build/block/FAMILY`, which is emptied first, and
+the final views are in `build/block/FAMILY/results/PLATFORM/ulox_parity/base/` (`6_final.odb`,
+`6_final.gds`, `6_final.v`), with PLATFORM ulox7t or sky130hd. `make test` runs `make blocks` before the sign-off.
 
 `make platform` stages the flow's platform in `build/platform/ulox7t`. It copies
 `$FLOW_HOME/platforms/sky130hd` with links resolved, removes the kit's cell LEF and GDS, and writes
@@ -186,8 +186,8 @@ that could change their netlist runs.
 
 The tapcell distance is 14 um (the template page), and tapcell puts in-row taps twice that apart,
 27.6 um. The cores of the Ulox variants are 17.9 to 21.2 um wide, so no row holds two taps. In the
-all variant tapcell placed four taps, one in each R0 row, 13.8 um from the core's left edge. Each MX row shares its n-well with
-the R0 row below it and its p-well with the R0 row above it.
+all variant tapcell placed four taps, one in each R0 row, 13.8 um from the core's left edge. Each
+MX row shares its n-well with the R0 row below it and its p-well with the R0 row above it.
 
 ## Sign-off
 
@@ -195,11 +195,11 @@ the R0 row below it and its p-well with the R0 row above it.
     make report                                     # reports/block.md from the four runs
 
 `signoff/block.toml` includes the locked limits (`signoff/block.limits.toml`) and the family's
-file in `signoff/block/`. The Ulox variants include `signoff/block/ulox.toml` from theirs. The design, its RTL, testbench and constraints are named in
-`designs/ulox_parity.json`. signoff proves the final netlist equal to the RTL, simulates the
-testbench on the RTL and on both netlists, extracts parasitics and times the layout at
-ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95, and runs DRC, LVS, antenna, placement, routing,
-grid, power and IR checks. The Ulox variants give signoff the library's LEF, GDS and CDL as their
+file in `signoff/block/`. The Ulox variants include `signoff/block/ulox.toml` from theirs. The
+design, its RTL, testbench and constraints are named in `designs/ulox_parity.json`. signoff proves
+the final netlist equal to the RTL, simulates the testbench on the RTL and on both netlists,
+extracts parasitics and times the layout at ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95, and runs
+DRC, LVS, antenna, placement, routing, grid, power and IR checks. The Ulox variants give signoff the library's LEF, GDS and CDL as their
 platform, and at each corner the library's Liberty with the kit's Liberty of that corner as
 extra_lib, because the constraints name the kit's sky130_fd_sc_hd__buf_2 as the ports' driver.
 
