@@ -309,14 +309,16 @@ def test_missing_netlist_fails(signoff, capsys):
     assert_fails(signoff, capsys, "block-all", "final.v")
 
 
-@pytest.mark.parametrize("old, new", [
-    (" ulox_inv_1 in0 (", " ulox_inv_1 in0 (.A(d[0]), .Y(dn[0]));\n ulox_inv_1 in16 ("),
-    (" ulox_inv_1 in0 (", " ulox_inv_1 in0\n ("),
-])
-def test_netlist_count_unlike_the_placement_fails(signoff, capsys, old, new):
-    print(f"all's final.v with in0 edited to {new!r}")
-    edit_netlist(signoff, "all", old, new)
+def test_netlist_count_unlike_the_placement_fails(signoff, capsys):
+    print("all's final.v with an instance in16 added")
+    edit_netlist(signoff, "all", " ulox_inv_1 in0 (", " ulox_inv_1 in16 (.A(d[0]), .Y());\n ulox_inv_1 in0 (")
     assert_fails(signoff, capsys, "block-all", "placed_cells")
+
+
+def test_garbled_netlist_fails(signoff, capsys):
+    print("all's final.v with the parenthesis of in0 left out")
+    edit_netlist(signoff, "all", " ulox_inv_1 in0 (", " ulox_inv_1 in0 ")
+    assert_fails(signoff, capsys, "block-all", "final.v")
 
 
 # Hand sum

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ulox.platform import KIT_PREFIX
+from ulox.registers import CheckError, read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = "kit"
@@ -34,10 +35,6 @@ EXTERNAL = re.compile(rf"^\s*{NUMBER}\s+{NUMBER}\s+[\^v]\s+input external delay\
 ARRIVAL = re.compile(rf"^\s*{NUMBER}\s+data arrival time\s*$")
 SLACK = re.compile(rf"^\s*(?P<slack>{NUMBER})\s+slack \((?:MET|VIOLATED)\)\s*$")
 HEADER = re.compile(r"^(Startpoint|Endpoint): (\S+)")
-
-# final.v lines
-INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(")
-NOT_CELLS = {"module", "input", "output", "inout", "wire", "assign", "endmodule"}
 
 # The report gives 4 decimals and report.json 6, so a match is within half a unit of the 4th
 # decimal, rounded up to one unit to allow for the float text of either.
@@ -159,11 +156,9 @@ def worst_path(path: Path) -> TimingPath:
 
 def netlist_cells(path: Path, placed: float, where: str) -> Counter:
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise ReportError(f"{where}: cannot read {path} ({error.strerror})") from error
-    cells = Counter(match.group(1) for line in text.splitlines()
-                    for match in [INSTANCE.match(line)] if match and match.group(1) not in NOT_CELLS)
+        cells = Counter(instance.cell for instance in read_netlist(path).instances)
+    except CheckError as error:
+        raise ReportError(f"{where}: {error}") from error
 
     # Hold the count to the placement's, which leaves out taps and fillers as final.v does
     if sum(cells.values()) != placed:
