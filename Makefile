@@ -11,6 +11,7 @@ PY := $(VENV)/bin/python
 # Written once the install has finished; the venv is made anew when pyproject.toml changes.
 STAMP := $(VENV)/.ulox-installed
 SIGNOFF_CONFIG := signoff/ulox.toml
+KIT_CONFIG := signoff/kit.toml
 BLOCK_CONFIG := signoff/block.toml
 PENDING := signoff/pending
 
@@ -36,7 +37,7 @@ MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef pin-access docs views extract lib verilog platform map block blocks flow registers unit signoff report test check-tools flexcell-probe tap-corner clean
+.PHONY: all venv gds lef pin-access docs views extract lib verilog platform map block blocks flow registers unit signoff report ranking test check-tools flexcell-probe tap-corner clean
 
 all: venv gds lef extract lib verilog
 
@@ -65,8 +66,10 @@ docs: $(STAMP)
 views: $(STAMP)
 	$(PY) -m ulox.build views
 
+# The library's cells, then the kit's cells that the project measures beside them (signoff/kit.toml)
 extract:
 	signoff extract $(SIGNOFF_CONFIG)
+	signoff extract $(KIT_CONFIG)
 
 # Characterises every cell at the locked corners and those that signoff/ulox.toml adds into
 # build/lib, with one ngspice worker a core; prints the CPU seconds of each cell and corner.
@@ -146,9 +149,9 @@ unit: $(STAMP)
 	$(PY) -m pytest -q tests
 
 # The library's sign-off, then the block's for each family and, when every run passed or is open,
-# the block report. Each signoff run prints its verdict last, and the rows of signoff/pending follow
-# them all. Exits with the worst status (0 PASS or OPEN, 1 FAIL or a failed report, 2 ERROR); make
-# itself then exits 2 for any non-zero.
+# the block report and the study's ranking. Each signoff run prints its verdict last, and the rows
+# of signoff/pending follow them all. Exits with the worst status (0 PASS or OPEN, 1 FAIL or a failed
+# report, 2 ERROR); make itself then exits 2 for any non-zero.
 signoff:
 	@status=0; \
 	run() { \
@@ -158,7 +161,7 @@ signoff:
 	}; \
 	run $(SIGNOFF_CONFIG); \
 	for f in $(FAMILIES); do run $(BLOCK_CONFIG) -D family=$$f; done; \
-	if [ $$status -eq 0 ]; then $(MAKE) report || status=1; fi; \
+	if [ $$status -eq 0 ]; then $(MAKE) report || status=1; $(MAKE) ranking || status=1; fi; \
 	if [ -f $(PENDING) ]; then \
 	  rows=$$(grep -v -E '^[[:space:]]*(#|$$)' $(PENDING) || true); \
 	  n=$$(printf '%s' "$$rows" | grep -c . || true); \
@@ -172,6 +175,11 @@ signoff:
 # reports/block.md from the block's sign-off runs: slack at each corner, worst paths, areas
 report: $(STAMP)
 	$(PY) -m ulox.block_report $(FAMILIES)
+
+# reports/ranking.md from the study's runs in the library's sign-off, with its cross-checks against
+# the library's Liberty
+ranking: $(STAMP)
+	$(PY) -m ulox.study.rank
 
 # Each step in order, timed; the first that fails stops the test before the sign-off.
 test:

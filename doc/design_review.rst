@@ -62,8 +62,10 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
        runs once, inside signoff, with 10 min of margin on 2 cores.
      - In part: .ci/run and ``make test`` print the time of each step. The inverter bench
        (issue 8) runs 8 transients in one ngspice session, about 6 s a corner, and the two F1
-       entries re-run only it (signoff's faults check took 9 s for both). The study's budget
-       is measured when it lands (plan step 7).
+       entries re-run only it (signoff's faults check took 9 s for both). The study (issue 19)
+       runs once a corner inside ``signoff run signoff/ulox.toml``, 12 transients and 4
+       operating points for five cells in one ngspice session of 8.7 to 8.8 CPU s (the run of
+       tests/fixtures/study), and ``make ranking`` reads that run instead of simulating again.
    * - D4
      - netgen 1.5.321 with sky130A_setup.tcl on a TG XOR2: A and B swapped on the .subckt line
        only gives "Circuits match uniquely", because pins match by name.
@@ -97,7 +99,10 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
      - Built in issue 7. ``tests/test_char_sim.py::test_leakage_at_gmin_1e15_within_10_percent_of_1e16``
        runs the inverter with A = 0 at 1e-15 and 1e-16 (3.5% apart) and at 1e-12 (40 times
        higher). The decks set ``.option gmin=1e-15``; signoff's arcs check compares leakage at
-       1e-15, and its run of ``make test`` passes for ulox_inv_1 at both corners.
+       1e-15, and its run of ``make test`` passes for ulox_inv_1 at both corners. The study
+       bench sets the same gmin, and ``make ranking`` requires every state's leakage of every
+       Ulox cell within 5 % of the Liberty (issue 19; 0.02 % at most in the run of
+       tests/fixtures/study).
    * - D7
      - The kit's xor2_1 at ss 100 C, 0.9 V and 10 fF needs about 9 ns to settle. A 5 ns
        half-cycle cuts the energy short, and a failed measure voids the ss session.
@@ -107,8 +112,10 @@ short-circuit charge, so dE comes out near 0 fJ, far below the 29.16 fJ minimum.
      - In part: the inverter bench (issue 8) requires the output within 1% of a rail before
        each edge and at the end of the cycle and fails otherwise;
        ``tests/test_inverter_bench.py::test_output_off_its_rail_before_an_edge_fails`` covers
-       it. The scaled half-cycles of the sweep come with the study (plan step 7),
-       ``brief:study:edp_sweep``.
+       it. The study bench (issue 19) checks every output of every cell the same way before both
+       edges and at the end of each cycle (tests/test_study_bench.py, cases 0.9 % and 1.1 % off
+       at each point). The scaled half-cycles belong to the supply sweep, which is not built
+       yet, ``brief:study:edp_sweep``.
    * - D8
      - With OMP_NUM_THREADS=1 a 200-inverter transient still ran 2 threads, and
        ``set num_threads=1`` in .spiceinit gave 1. A 2-worker pool would run 4 threads on
@@ -385,7 +392,8 @@ behaviour.
        ss_100C_1v60.
      - In part: ``make lib`` now characterises the five drawn cells at four corners, and the
        inverter bench runs at all four (issue 17). The closing note of issue 17 gives the CI
-       times on 2 and 8 cores. The study's rows are not written yet (issue 19).
+       times on 2 and 8 cores. The study's stretch rows in signoff/ulox.toml name tt_027C_1v80
+       and ss_100C_1v60, and its transients use the characteriser's 5 ps step (issue 19).
    * - D25
      - The flow on stock sky130hd with the like-for-like set mapped ulox_block onto xnor2_2 as
        well, a drive that neither family has.
@@ -404,14 +412,20 @@ behaviour.
      - high: ``make test`` fails after ``make corners``
      - ``make corners`` writes to build/corners/, and ``make datasheets`` reads the committed
        corners by name.
-     - Not built yet: ``make corners`` (issue 19), under ``brief:study:other_corners``.
+     - Not built yet: ``make corners`` (the issue after the study), under
+       ``brief:study:other_corners``.
    * - D27
      - The study's 50 ps edge is 0 to 100 %, while the Liberty table is indexed by the 20 to
        80 % time. Read at 50 ps, the kit's xor2_1 tables gave delays 2.6 to 7.6 % longer.
      - medium: a right delay fails the cross-check
      - The cross-check reads the table at 0.6 times the 0 to 100 % edge, and its test plants
        the 50 ps reading on a falling arc.
-     - Not built yet: the study (issue 19), under ``brief:study:delay``.
+     - Built in issue 19: ``make ranking`` (ulox/study/rank.py) reads each Ulox cell's Liberty
+       at 0.6 times the study's edge and holds all 8 delays within 5 %.
+       tests/test_study_rank.py::test_liberty_read_at_the_full_edge reads at 50 ps instead: at
+       tt_027C_1v80 five arcs then miss 5 % (the farthest -6.71 %, ulox_xor2_tg_1 A fall with
+       B = 0, a falling output), and the test requires the miss. At ss_100C_1v60 no arc misses
+       (-4.71 % at most), so that corner alone would not catch the wrong reading.
 
 Tap implants at the rails
 -------------------------

@@ -14,10 +14,10 @@ installs the pinned packages of `pyproject.toml` into it):
 
 `make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `tap-corner`, `lef`,
 `pin-access`, `extract`, `lib`, `verilog`, `blocks`, `registers`, then `signoff run
-signoff/ulox.toml`, `signoff run signoff/block.toml` for each family of the block, and `report`.
-It prints the time of each step and, after the last verdict, the rows of `signoff/pending`. It
-fails when pytest fails, when any signoff run says FAIL or ERROR, or when the block report cannot
-be written. `make clean` removes `build/`.
+signoff/ulox.toml`, `signoff run signoff/block.toml` for each family of the block, `report` and
+`ranking`. It prints the time of each step and, after the last verdict, the rows of
+`signoff/pending`. It fails when pytest fails, when any signoff run says FAIL or ERROR, or when the
+block report or the ranking cannot be written or a cross-check of the ranking misses. `make clean` removes `build/`.
 
 ## Tools
 
@@ -141,6 +141,24 @@ gives its figures beside the published ones.
 To run the bench alone at one corner:
 
     signoff sim signoff/ulox.toml inverter --corner tt_027C_1v80
+
+## The study
+
+signoff runs `ulox/study/xor.py` as its [[bench]] `study` at tt_027C_1v80 and ss_100C_1v60. In one
+ngspice session a corner it measures every XOR2 and XNOR2 cell of the library beside the kit's
+sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__xnor2_1, all extracted by signoff the same way: the
+delay of each of the 8 arcs with 50 ps and 1 ns edges into 10 fF, the energy per input cycle into
+10 fF and with no load, the short-circuit share, the input capacitance and the leakage of each input
+state. `make ranking` then writes `reports/ranking.md` from that run, ranking the cells by their
+slowest arc at each corner, and compares the delays, leakage and input capacitance with the
+library's Liberty and the energy with C·V². `doc/study.md` describes the method and its caveats and
+gives the ranking.
+
+    signoff sim signoff/ulox.toml study --corner ss_100C_1v60    # the bench alone at one corner
+    make ranking                                                 # reports/ranking.md
+
+`make extract` also extracts the kit's cells of the study into `build/extracted/` through
+`signoff/kit.toml`, a configuration that `signoff extract` alone reads.
 
 ## Cells
 
