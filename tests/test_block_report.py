@@ -372,3 +372,23 @@ def test_hand_sum_delays_match_the_liberty():
         value = interpolate(found.index_1, found.index_2, found.values, slew_ns, load_ff / 1000)
         print(f"  {instance} {cell} {pin} {table}: {value:.6f} ns, literal {delay_ns}")
         assert abs(value - delay_ns) <= 0.0005
+
+
+def test_tree_state_leaves_out_the_generated_pages(tmp_path, monkeypatch):
+    print("a scratch repository: a changed page of reports/ keeps the tree clean, any other change does not")
+    def git(*args: str) -> None:
+        subprocess.run(["git", "-c", "user.name=ulox", "-c", "user.email=ulox@localhost", *args],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "ranking.md").write_text("first\n")
+    (tmp_path / "Makefile").write_text("all:\n")
+    git("init", "-q")
+    git("add", "-A")
+    git("commit", "-q", "-m", "scratch")
+    monkeypatch.setattr(block_report, "ROOT", tmp_path)
+    assert "uncommitted" not in block_report.tree_state()
+    (tmp_path / "reports" / "ranking.md").write_text("second\n")
+    assert "uncommitted" not in block_report.tree_state()
+    (tmp_path / "Makefile").write_text("all: test\n")
+    assert block_report.tree_state().endswith("with uncommitted changes")

@@ -245,6 +245,7 @@ def read_run(signoff: Path, variant: str) -> Run:
 # Page
 
 def tree_state() -> str:
+    """The commit, and whether the tree differs from it outside the generated pages of reports/."""
     def git(*args: str) -> str:
         try:
             result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
@@ -255,9 +256,21 @@ def tree_state() -> str:
         return result.stdout.strip()
 
     commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain", "--untracked-files=no"):
+    if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"):
         return f"commit {commit} with uncommitted changes"
     return f"commit {commit}"
+
+
+def write_whole(out: Path, text: str) -> None:
+    """Writes the page whole or not at all."""
+    partial = out.with_name(out.name + ".partial")
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text)
+        os.replace(partial, out)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise ReportError(f"cannot write {out}: {error.strerror}") from error
 
 
 def worst_corner(run: Run) -> str:
@@ -353,16 +366,7 @@ def report(variants: list[str], signoff: Path, out: Path) -> None:
             raise ReportError(f"block-{run.variant} has period_ns {run.figures['period_ns']:g}, but "
                               f"block-{first.variant} has {first.figures['period_ns']:g}")
 
-    # Write the page whole or not at all
-    text = page(runs, tree_state())
-    partial = out.with_name(out.name + ".partial")
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(text)
-        os.replace(partial, out)
-    except OSError as error:
-        partial.unlink(missing_ok=True)
-        raise ReportError(f"cannot write {out}: {error.strerror}") from error
+    write_whole(out, page(runs, tree_state()))
     print(f"block_report: wrote {out}")
 
 

@@ -5,7 +5,6 @@ import argparse
 import csv
 import json
 import math
-import os
 import re
 import sys
 from bisect import bisect_right
@@ -14,7 +13,7 @@ from pathlib import Path
 
 from liberty.types import Group
 
-from ulox.block_report import ReportError, tree_state
+from ulox.block_report import ReportError, tree_state, write_whole
 from ulox.char import logic
 from ulox.char.liberty import LibertyError, read_liberty, read_table, select_cell, text
 from ulox.char.model import Table
@@ -526,16 +525,7 @@ def rank(signoff: Path, out: Path, lib: Path) -> bool:
               f"at {check.item}, beyond {100 * check.bound:g} %", file=sys.stderr)
     print(f"rank: {len(checks) - len(misses)} of {len(checks)} cross-checks passed")
 
-    # Write the page whole or not at all
-    written = page(runs, tables, checks, cells, version, verdict, tree_state())
-    partial = out.with_name(out.name + ".partial")
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(written)
-        os.replace(partial, out)
-    except OSError as error:
-        partial.unlink(missing_ok=True)
-        raise RankError(f"cannot write {out}: {error.strerror}") from error
+    write_whole(out, page(runs, tables, checks, cells, version, verdict, tree_state()))
     print(f"rank: wrote {out}")
     return not misses
 

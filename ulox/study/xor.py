@@ -12,13 +12,9 @@ from ulox.char.deck import SUPPLY_RAILS, subckt_ports
 from ulox.char.measure import MeasureError
 from ulox.char.run import RunError, check_markers, run_spice
 from ulox.study.cells import StudyCell, StudyError, study_cells
+from ulox.study.inverter import FAST_EDGE_NS, LOAD_FF, RAIL_SHARE, SLOW_EDGE_NS
 
 NS = 1e-9
-
-# Full 0-100 % input edges and the load
-FAST_EDGE_NS = 0.05
-SLOW_EDGE_NS = 1.0
-LOAD_FF = 10.0
 
 # First input edge, settling time after each edge (the rail check fails a window that is too short)
 START_NS = 0.2
@@ -26,9 +22,6 @@ SETTLE_NS = 4.0
 
 # The characteriser's print step, which also bounds the internal step
 STEP_NS = model.STEP_NS
-
-# Every output within this share of the supply of its rail before each edge and at the cycle's end
-RAIL_SHARE = 0.01
 
 # Leakage and every other analysis at the characteriser's gmin
 GMIN = model.LEAKAGE_GMIN
