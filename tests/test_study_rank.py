@@ -37,9 +37,23 @@ def cells():
     return {cell.name: cell for cell in study_cells(ROOT / "signoff" / "ulox.toml", ROOT)}
 
 
+def signoff_copy(folder: Path) -> Path:
+    """The fixture as signoff leaves it: each bench output named command.log."""
+    shutil.copytree(FIXTURE, folder)
+    for corner in rank.CORNERS:
+        output = folder / "spec" / "study" / corner
+        (output / "command.txt").rename(output / "command.log")
+    return folder
+
+
 @pytest.fixture(scope="module")
-def runs(cells):
-    return {corner: rank.read_corner(FIXTURE, corner, list(cells.values())) for corner in rank.CORNERS}
+def fixture_run(tmp_path_factory) -> Path:
+    return signoff_copy(tmp_path_factory.mktemp("study") / "signoff")
+
+
+@pytest.fixture(scope="module")
+def runs(cells, fixture_run):
+    return {corner: rank.read_corner(fixture_run, corner, list(cells.values())) for corner in rank.CORNERS}
 
 
 @pytest.fixture(scope="module")
@@ -49,9 +63,7 @@ def libraries():
 
 @pytest.fixture
 def signoff(tmp_path: Path) -> Path:
-    folder = tmp_path / "signoff"
-    shutil.copytree(FIXTURE, folder)
-    return folder
+    return signoff_copy(tmp_path / "signoff")
 
 
 def edited(run: rank.CornerRun, **figures: float) -> rank.CornerRun:
@@ -100,10 +112,10 @@ def liberty_delay_ps(library, cell: str, pin: str, when: str, table: str, slew_n
 
 # Whole command
 
-def test_fixture_gives_the_page(tmp_path):
+def test_fixture_gives_the_page(tmp_path, fixture_run):
     print("running python -m ulox.study.rank on the fixture")
     out = tmp_path / "ranking.md"
-    result = subprocess.run([sys.executable, "-m", "ulox.study.rank", "--signoff", str(FIXTURE), "--out", str(out)],
+    result = subprocess.run([sys.executable, "-m", "ulox.study.rank", "--signoff", str(fixture_run), "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
