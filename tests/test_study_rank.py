@@ -539,7 +539,8 @@ def test_values_against_log(signoff, tmp_path, capsys, value, passes):
 @pytest.mark.parametrize("change, words", [
     (lambda text: text[:400], ("not JSON",)),
     (lambda text: text.replace('"name": "ulox"', '"name": "kit"', 1), ("named 'kit'",)),
-    (lambda text: text.replace('"verdict": "OPEN",', "", 1), ("no version, name and verdict",)),
+    (lambda text: text.replace('"verdict": "OPEN",', "", 1), ("no verdict",)),
+    (lambda text: text.replace('"verdict": "OPEN",', '"verdict": 1,', 1), ("are not all strings",)),
 ])
 def test_garbled_report_fails(signoff, tmp_path, capsys, change, words):
     path = signoff / "report.json"

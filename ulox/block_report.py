@@ -176,10 +176,8 @@ def figure(figures: dict, key: str, where: str) -> float:
     return float(value)
 
 
-def read_run(signoff: Path, variant: str) -> Run:
-    folder = signoff / f"block-{variant}"
-    path = folder / "report.json"
-    where = f"block-{variant}: {path}"
+def read_report(path: Path, name: str, keys: tuple[str, ...], where: str) -> dict:
+    """A sign-off run's report.json, checked to hold keys and to be the run called name."""
     try:
         report = json.loads(path.read_text())
     except OSError as error:
@@ -188,11 +186,19 @@ def read_run(signoff: Path, variant: str) -> Run:
         raise ReportError(f"{where}: not JSON ({error})") from error
     if not isinstance(report, dict):
         raise ReportError(f"{where}: not a JSON object")
-    missing = [key for key in KEYS if key not in report]
+    missing = [key for key in keys if key not in report]
     if missing:
         raise ReportError(f"{where}: no {', '.join(missing)}")
-    if report["name"] != f"block-{variant}":
-        raise ReportError(f"{where}: the run is named {report['name']!r}, not 'block-{variant}'")
+    if report["name"] != name:
+        raise ReportError(f"{where}: the run is named {report['name']!r}, not {name!r}")
+    return report
+
+
+def read_run(signoff: Path, variant: str) -> Run:
+    folder = signoff / f"block-{variant}"
+    path = folder / "report.json"
+    where = f"block-{variant}: {path}"
+    report = read_report(path, f"block-{variant}", KEYS, where)
     if report["verdict"] not in SIGNED_OFF:
         raise ReportError(f"{where}: verdict {report['verdict']}, so the run did not sign off whole")
     if not isinstance(report["figures"], dict) or not isinstance(report["inputs"], dict):

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import argparse
 import csv
-import json
 import math
 import re
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 
 from liberty.types import Group
 
-from ulox.block_report import ReportError, tree_state, write_whole
+from ulox.block_report import ReportError, read_report, tree_state, write_whole
 from ulox.char import logic
 from ulox.char.liberty import LibertyError, read_liberty, read_table, select_cell, text
 from ulox.char.model import Table
@@ -24,6 +23,7 @@ from ulox.study.xor import arc_name, other, state_name
 CORNERS = ("tt_027C_1v80", "ss_100C_1v60")
 
 RUN_NAME = "ulox"
+REPORT_KEYS = ("version", "name", "verdict")
 LIBERTY = "ulox__{corner}.lib"
 BENCH_FIGURES = ("supply_V", "load_fF", "fast_edge_ps", "slow_edge_ps")
 HEADLINES = (("worst_arc", "ps"), ("energy_mean", "fJ"), ("leak_mean", "pW"))
@@ -164,19 +164,11 @@ def percent(share: float) -> str:
 
 # Sign-off run
 
-def read_report(path: Path) -> tuple[str, str]:
+def run_report(path: Path) -> tuple[str, str]:
     """The signoff version and verdict of the run."""
-    try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise RankError(f"cannot read {path}: {error.strerror}") from error
-    except json.JSONDecodeError as error:
-        raise RankError(f"{path}: not JSON ({error})") from error
-    if not isinstance(report, dict) or not all(isinstance(report.get(key), str)
-                                               for key in ("version", "name", "verdict")):
-        raise RankError(f"{path}: no version, name and verdict")
-    if report["name"] != RUN_NAME:
-        raise RankError(f"{path}: the run is named {report['name']!r}, not {RUN_NAME!r}")
+    report = read_report(path, RUN_NAME, REPORT_KEYS, str(path))
+    if not all(isinstance(report[key], str) for key in REPORT_KEYS):
+        raise RankError(f"{path}: {', '.join(REPORT_KEYS)} are not all strings")
     return report["version"], report["verdict"]
 
 
@@ -501,7 +493,7 @@ def page(runs: list[CornerRun], tables: dict[str, list[Row]], checks: list[Check
 def rank(signoff: Path, out: Path, lib: Path) -> bool:
     """Write the page; true when every cross-check passes."""
     cells = study_cells()
-    version, verdict = read_report(signoff / "report.json")
+    version, verdict = run_report(signoff / "report.json")
     runs = [read_corner(signoff, corner, cells) for corner in CORNERS]
     for run in runs:
         print(f"rank: {run.log}: {len(run.figures)} figures, {run.figures['supply_V']:g} V")
