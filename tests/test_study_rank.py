@@ -246,7 +246,7 @@ def test_bilinear_reading_by_hand(libraries):
     # Along the slew: 0.238655 + u (0.249572 - 0.238655) = 0.241178 ns, where the study gives 241.058 ps
     print("reading cell_rise of ulox_xor2_aoi_1 A when !B at 30 ps and 10 fF")
     found = liberty_delay_ps(libraries[TT], "ulox_xor2_aoi_1", "A", "!B", "cell_rise", SLEW_NS)
-    print(f"  {found:.4f} ps against 241.178 by hand")
+    print(f"  {found:.4f} ps against the 241.178 ps worked out above")
     assert found == pytest.approx(241.1775, abs=0.001)
 
 

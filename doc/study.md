@@ -9,7 +9,7 @@ bench (doc/inverter.md) checks on ulox_inv_1, to each topology.
 signoff runs the testbench, `ulox/study/xor.py`, as the [[bench]] `study` of `signoff/ulox.toml`
 once at each of tt_027C_1v80 and ss_100C_1v60. The bench names its cells, so signoff extracts each
 one into the netlist it hands over. The kit's cells are extracted from the kit's GDS by the same
-Magic run as the library's cells, with the same capacitance-only parasitics, so both sides carry
+Magic extraction as the library's cells, with the same capacitance-only parasitics, so both sides carry
 their own wiring. One ngspice session a corner holds every cell, each in its own copy with its own
 supplies, input sources and load, so that one transient measures all of them at once.
 

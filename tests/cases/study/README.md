@@ -1,7 +1,7 @@
 # Study bench cases
 
-These files were written by hand for tests/test_study_bench.py and tests/test_study_cells.py. None
-of them comes from a tool run.
+These inputs were written for tests/test_study_bench.py and tests/test_study_cells.py as they stand.
+None of them comes from a tool run.
 
 | File | Contents |
 | --- | --- |
