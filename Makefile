@@ -31,13 +31,13 @@ why.time := Debian's time, with which OpenROAD-flow-scripts times each step of t
 why.signoff := the machine's sign-off command
 
 # The steps of `make test` before the sign-off, in this order.
-TEST_STEPS := check-tools venv unit gds tap-corner lef pin-access extract lib verilog blocks registers
+TEST_STEPS := check-tools venv unit gds tap-corner lef pin-access extract lib kitlib verilog blocks registers
 
 MAKEFLAGS += --no-print-directory
 # Steps run one after another, in the order named, even under -j.
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
-.PHONY: all venv gds lef pin-access docs views extract lib verilog platform map block blocks flow registers unit signoff report ranking test check-tools flexcell-probe tap-corner clean
+.PHONY: all venv gds lef pin-access docs views extract lib kitlib verilog platform map block blocks flow registers unit signoff report ranking test check-tools flexcell-probe tap-corner clean
 
 all: venv gds lef extract lib verilog
 
@@ -76,6 +76,12 @@ extract:
 lib: $(STAMP)
 	$(PY) -m ulox.char library
 
+# The kit's cells of signoff/kit.toml characterised by the library's characteriser, its grid and
+# decks unchanged, at each corner whose Liberty a block sign-off reads from build/kitlib, into
+# build/kitlib/sky130_fd_sc_hd_ulox__CORNER.lib; one pool of ngspice workers as in `make lib`.
+kitlib: $(STAMP)
+	$(PY) -m ulox.char kit
+
 # Each cell's Verilog with its specify block from the tt_027C_1v80 Liberty, into build/verilog.
 verilog: $(STAMP)
 	$(PY) -m ulox.build verilog
@@ -93,6 +99,9 @@ platform: $(STAMP)
 FAMILY ?= all
 FAMILIES := all kit aoi tg
 MAPPED_FAMILIES := aoi tg
+# The block's sign-offs: every family, and kit_own, the kit family's layout timed with build/kitlib,
+# which has no flow of its own
+VARIANTS := $(FAMILIES) kit_own
 BLOCK_CORES := 2
 DESIGN_JSON := designs/ulox_parity.json
 block: platform
@@ -148,7 +157,7 @@ tap-corner: $(STAMP)
 unit: $(STAMP)
 	$(PY) -m pytest -q tests
 
-# The library's sign-off, then the block's for each family and, when every run passed or is open,
+# The library's sign-off, then the block's for each variant and, when every run passed or is open,
 # the block report and the study's ranking. Each signoff run prints its verdict last, and the rows
 # of signoff/pending follow them all. Exits with the worst status (0 PASS or OPEN, 1 FAIL or a failed
 # report, 2 ERROR); make itself then exits 2 for any non-zero.
@@ -160,7 +169,7 @@ signoff:
 	  if [ $$rc -gt $$status ]; then status=$$rc; fi; \
 	}; \
 	run $(SIGNOFF_CONFIG); \
-	for f in $(FAMILIES); do run $(BLOCK_CONFIG) -D family=$$f; done; \
+	for v in $(VARIANTS); do run $(BLOCK_CONFIG) -D family=$$v; done; \
 	if [ $$status -eq 0 ]; then $(MAKE) report || status=1; $(MAKE) ranking || status=1; fi; \
 	if [ -f $(PENDING) ]; then \
 	  rows=$$(grep -v -E '^[[:space:]]*(#|$$)' $(PENDING) || true); \
@@ -174,7 +183,7 @@ signoff:
 
 # reports/block.md from the block's sign-off runs: slack at each corner, worst paths, areas
 report: $(STAMP)
-	$(PY) -m ulox.block_report $(FAMILIES)
+	$(PY) -m ulox.block_report $(VARIANTS)
 
 # reports/ranking.md from the study's runs in the library's sign-off, with its cross-checks against
 # the library's Liberty

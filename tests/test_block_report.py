@@ -16,7 +16,7 @@ from ulox.char.liberty import read_liberty, read_table, select_cell, text
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures" / "block_report"
 LIBERTY = ROOT / "lib" / "ulox__ss_100C_1v60.lib"
-VARIANTS = ("all", "kit")
+VARIANTS = ("all", "kit", "kit_own")
 
 # Hand sum of the all fixture's ss_100C_1v60 worst path, d[13] to parity. Each delay is the named
 # table of the named arc of pin Y in lib/ulox__ss_100C_1v60.lib (cell_rise for an output edge ^,
@@ -28,9 +28,9 @@ VARIANTS = ("all", "kit")
 STAGES = [
     # instance, cell, pin, timing_sense, table, slew ns, load fF, delay ns
     # 0.02305-0.05313 ns, 0.00117-0.002736 pF
-    ("in13", "ulox_inv_1", "A", "negative_unate", "cell_rise", 0.0444, 2.3252, 0.052504),
+    ("in13", "ulox_inv_1", "A", "negative_unate", "cell_rise", 0.0403, 2.3252, 0.050863),
     # arc when !A, 0.02305-0.05313 ns, 0.002736-0.0064 pF
-    ("l1_6", "ulox_xor2_tg_1", "B", "positive_unate", "cell_rise", 0.0408, 5.3236, 0.241878),
+    ("l1_6", "ulox_xor2_tg_1", "B", "positive_unate", "cell_rise", 0.0406, 5.3236, 0.241796),
     # arc when !B, 0.1225-0.2823 ns, 0.002736-0.0064 pF
     ("l2_3", "ulox_xor2_aoi_1", "A", "positive_unate", "cell_rise", 0.2181, 5.4161, 0.338894),
     # arc when A, 0.1225-0.2823 ns, 0.002736-0.0064 pF
@@ -105,9 +105,9 @@ def set_slack(signoff: Path, variant: str, corner: str, slack: float) -> None:
 # Clean runs
 
 def test_clean_fixtures_give_the_page(tmp_path):
-    print("running python -m ulox.block_report all kit on the fixtures")
+    print("running python -m ulox.block_report all kit kit_own on the fixtures")
     out = tmp_path / "block.md"
-    result = subprocess.run([sys.executable, "-m", "ulox.block_report", "all", "kit",
+    result = subprocess.run([sys.executable, "-m", "ulox.block_report", "all", "kit", "kit_own",
                              "--signoff", str(FIXTURES), "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
     print(result.stdout + result.stderr)
@@ -117,25 +117,39 @@ def test_clean_fixtures_give_the_page(tmp_path):
     lines = page.splitlines()
     assert "`make report`" in lines[0] and "ulox/block_report.py" in lines[0]
     assert "signoff 1.6c on commit" in lines[1]
-    assert "kit 9a6fc1bba863 (OPEN), all 0ee91f019295 (OPEN)" in lines[1]
+    assert "kit_own 9a6fc1bba863 (OPEN), kit 9a6fc1bba863 (OPEN), all 0ee91f019295 (OPEN)" in lines[1]
     assert "3.0 ns virtual clock" in page
 
-    # Check the table rows, the reference first
-    kit = "| kit (reference) | 0.748 | 1.570 | 1.923 | ss_100C_1v60 | 307.8 (18.86 x 16.32) | 216.5 | 32 | 215.8 | 0.322 |"
-    all_ = "| all | 1.115 | 1.604 | 1.841 | ss_100C_1v60 | 306.5 (18.4 x 16.66) | 181.7 | 32 | 201.4 | 0.211 |"
-    assert kit in lines and all_ in lines
-    assert lines.index(kit) < lines.index(all_)
+    # Check the table rows, the reference first and the kit run beside it
+    own = "| kit_own (reference) | 0.977 | 1.535 | 1.790 | ss_100C_1v60 | 307.8 (18.86 x 16.32) | 216.5 | 32 | 215.8 | 0.312 |"
+    kit = "| kit (kit's Liberty) | 0.748 | 1.570 | 1.923 | ss_100C_1v60 | 307.8 (18.86 x 16.32) | 216.5 | 32 | 215.8 | 0.322 |"
+    all_ = "| all | 1.121 | 1.603 | 1.839 | ss_100C_1v60 | 306.5 (18.4 x 16.66) | 181.7 | 32 | 201.4 | 0.211 |"
+    assert own in lines and kit in lines and all_ in lines
+    assert lines.index(own) < lines.index(kit) < lines.index(all_)
+
+    # Check the rows against kit_own: arrivals 1.5785 and 1.7227 ns at ss, 1.0974 and 1.1647 ns at tt,
+    # 0.8606 and 0.9103 ns at ff in the setup.rpt of all and kit_own, 0.916, 0.942 and 0.945 by hand
+    assert "| all | ss_100C_1v60 | 1.579 | 1.121 | 0.92x | 1.723 | 0.977 | 0.748 |" in lines
+    assert "| all | tt_025C_1v80 | 1.097 | 1.603 | 0.94x | 1.165 | 1.535 | 1.570 |" in lines
+    assert "| all | ff_n40C_1v95 | 0.861 | 1.839 | 0.95x | 0.910 | 1.790 | 1.923 |" in lines
+    assert not any(line.startswith(("| kit |", "| kit_own |")) for line in lines)
+
+    # Check which Liberty timed each run
+    assert "| kit_own (reference) | `build/kitlib/sky130_fd_sc_hd_ulox__CORNER.lib` |" in lines
+    assert "| kit (kit's Liberty) | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib` |" in lines
+    assert "| all | `lib/ulox__CORNER.lib`, `build/kitlib/sky130_fd_sc_hd_ulox__CORNER.lib` |" in lines
 
     # Check two worst paths
     assert ("| ss_100C_1v60 | `d[13]` | in13 (ulox_inv_1), l1_6 (ulox_xor2_tg_1), l2_3 (ulox_xor2_aoi_1), "
-            "l3_1 (ulox_xnor2_oai_1), l4_0 (ulox_xnor2_oai_1), out0 (ulox_inv_1) | `parity` | 1.1148 |") in lines
+            "l3_1 (ulox_xnor2_oai_1), l4_0 (ulox_xnor2_oai_1), out0 (ulox_inv_1) | `parity` | 1.1215 |") in lines
     assert ("| ff_n40C_1v95 | `d[6]` | input13 (sky130_fd_sc_hd__buf_2), _21_ (sky130_fd_sc_hd__xor2_1), "
             "_23_ (sky130_fd_sc_hd__xnor2_1), _27_ (sky130_fd_sc_hd__xnor2_1), _28_ (sky130_fd_sc_hd__xnor2_1), "
             "output17 (sky130_fd_sc_hd__buf_2) | `parity` | 1.9232 |") in lines
 
     # Check the cell counts
-    assert ("| kit (reference) | 17 sky130_fd_sc_hd__buf_2, 14 sky130_fd_sc_hd__xnor2_1, "
-            "1 sky130_fd_sc_hd__xor2_1 |") in lines
+    for variant in ("kit_own (reference)", "kit (kit's Liberty)"):
+        assert (f"| {variant} | 17 sky130_fd_sc_hd__buf_2, 14 sky130_fd_sc_hd__xnor2_1, "
+                "1 sky130_fd_sc_hd__xor2_1 |") in lines
     assert "| all | 17 ulox_inv_1, 5 ulox_xnor2_oai_1, 5 ulox_xor2_aoi_1, 5 ulox_xor2_tg_1 |" in lines
 
 
@@ -153,7 +167,7 @@ def test_least_slack_path_of_a_report_is_picked(signoff, capsys, worse_first):
     code, _, out = run(signoff, capsys)
     assert code == 0
     assert "| ss_100C_1v60 | `d[13]` | in13 (ulox_inv_1), " in out.read_text()
-    assert "| `parity` | 1.1148 |" in out.read_text()
+    assert "| `parity` | 1.1215 |" in out.read_text()
 
 
 @pytest.mark.parametrize("corner", ["ss_100C_1v60", "ff_n40C_1v95"])
@@ -225,14 +239,14 @@ def test_setup_report_without_path_fails(signoff, capsys):
 def test_garbled_slack_line_fails(signoff, capsys):
     print("a letter in the slack of all's ss_100C_1v60 setup.rpt")
     path = setup_rpt(signoff, "all", "ss_100C_1v60")
-    path.write_text(path.read_text().replace("1.1148   slack", "1.1l48   slack"))
+    path.write_text(path.read_text().replace("1.1215   slack", "1.12l5   slack"))
     assert_fails(signoff, capsys, "block-all", "ss_100C_1v60/setup.rpt", "cannot parse slack line")
 
 
 def test_garbled_cell_line_fails(signoff, capsys):
     print("the Cap column cut from the l2_3 line of all's ss_100C_1v60 setup.rpt")
     path = setup_rpt(signoff, "all", "ss_100C_1v60")
-    line = "     1    5.4161    0.1967    0.3559    0.8898 ^ l2_3/Y (ulox_xor2_aoi_1)"
+    line = "     1    5.4161    0.1967    0.3559    0.8832 ^ l2_3/Y (ulox_xor2_aoi_1)"
     assert line in path.read_text()
     path.write_text(path.read_text().replace(line, line.replace("    5.4161", "")))
     assert_fails(signoff, capsys, "block-all", "ss_100C_1v60/setup.rpt", "cannot read", "l2_3/Y")
@@ -242,19 +256,19 @@ def test_corners_that_differ_fail(signoff, capsys):
     print("the ff_n40C_1v95 corner removed from kit's run")
     edit_report(signoff, "kit", lambda report: report["figures"].pop("setup_slack_func_ff_n40C_1v95_ns"))
     shutil.rmtree(setup_rpt(signoff, "kit", "ff_n40C_1v95").parent)
-    assert_fails(signoff, capsys, "block-all", "block-kit", "corners")
+    assert_fails(signoff, capsys, "block-kit_own", "block-kit ", "corners")
 
 
 @pytest.mark.parametrize("slack, passes", [
-    (1.114822 + 0.001, False),
-    (1.114822 - 0.001, False),
-    (1.114822 + 0.00004, True),
-    (1.114822 - 0.00004, True),
-    (1.1148 + 0.00011, False),
-    (1.1148 - 0.00009, True),
+    (1.121469 + 0.001, False),
+    (1.121469 - 0.001, False),
+    (1.121469 + 0.00004, True),
+    (1.121469 - 0.00004, True),
+    (1.1215 + 0.00011, False),
+    (1.1215 - 0.00009, True),
 ])
 def test_slack_cross_check(signoff, capsys, slack, passes):
-    print(f"all's ss_100C_1v60 slack in report.json set to {slack:.6f} ns against 1.1148 in setup.rpt")
+    print(f"all's ss_100C_1v60 slack in report.json set to {slack:.6f} ns against 1.1215 in setup.rpt")
 
     def change(report):
         report["figures"]["setup_slack_func_ss_100C_1v60_ns"] = slack
@@ -264,13 +278,13 @@ def test_slack_cross_check(signoff, capsys, slack, passes):
         code, _, out = run(signoff, capsys)
         assert code == 0 and out.exists()
     else:
-        assert_fails(signoff, capsys, "block-all", "1.1148", f"{slack:.6f}")
+        assert_fails(signoff, capsys, "block-all", "1.1215", f"{slack:.6f}")
 
 
 def test_worst_slack_cross_check(signoff, capsys):
     print("all's setup_slack_ns moved 1 ps from the least of its setup.rpt slacks")
-    edit_report(signoff, "all", lambda report: report["figures"].update(setup_slack_ns=1.115822))
-    assert_fails(signoff, capsys, "block-all", "setup_slack_ns", "1.1148", "1.115822")
+    edit_report(signoff, "all", lambda report: report["figures"].update(setup_slack_ns=1.122469))
+    assert_fails(signoff, capsys, "block-all", "setup_slack_ns", "1.1215", "1.122469")
 
 
 def test_variant_given_twice_fails(signoff, capsys):
@@ -288,6 +302,62 @@ def test_periods_that_differ_fail(signoff, capsys):
     print("kit's period_ns set to 2.5")
     edit_report(signoff, "kit", lambda report: report["figures"].update(period_ns=2.5))
     assert_fails(signoff, capsys, "block-kit", "period_ns")
+
+
+@pytest.mark.parametrize("variants, missing", [(("all", "kit"), "kit_own"), (("all", "kit_own"), "kit"),
+                                               (("all",), "kit_own or kit")])
+def test_reference_or_kit_run_missing_fails(signoff, capsys, variants, missing):
+    print(f"variants {', '.join(variants)}: no {missing}")
+    assert_fails(signoff, capsys, f"no {missing} among the variants", variants=variants)
+
+
+def test_kit_own_of_another_layout_fails(signoff, capsys):
+    print("the sha256 of kit_own's 6_final.odb changed in its report.json")
+
+    def change(report):
+        (name,) = [name for name in report["inputs"] if name.endswith("6_final.odb")]
+        report["inputs"][name] = "0" * 64
+    edit_report(signoff, "kit_own", change)
+    assert_fails(signoff, capsys, "block-kit_own times layout 000000000000", "block-kit is layout 9a6fc1bba863")
+
+
+def sta_tcl(signoff: Path, variant: str, corner: str) -> Path:
+    return signoff / f"block-{variant}" / "timing" / "func" / corner / "sta.tcl"
+
+
+def test_kit_own_timed_with_the_kit_liberty_fails(signoff, capsys):
+    print("kit_own's sta.tcl of every corner copied from the kit run")
+    for corner in ("ss_100C_1v60", "tt_025C_1v80", "ff_n40C_1v95"):
+        shutil.copy(sta_tcl(signoff, "kit", corner), sta_tcl(signoff, "kit_own", corner))
+    assert_fails(signoff, capsys, "block-kit_own and block-kit were timed with the same Liberty")
+
+
+def test_missing_sta_script_fails(signoff, capsys):
+    print("all's tt_025C_1v80 sta.tcl removed")
+    sta_tcl(signoff, "all", "tt_025C_1v80").unlink()
+    assert_fails(signoff, capsys, "tt_025C_1v80/sta.tcl", "cannot read")
+
+
+@pytest.mark.parametrize("line, copies", [("set ::so::libs", 0), ("set ::so::libs", 2), ("set ::so::root", 0)])
+def test_garbled_sta_script_fails(signoff, capsys, line, copies):
+    print(f"the {line} line of kit_own's ff_n40C_1v95 sta.tcl kept {copies} times")
+    path = sta_tcl(signoff, "kit_own", "ff_n40C_1v95")
+    lines = path.read_text().splitlines()
+    (found,) = [text for text in lines if text.startswith(line + " ")]
+    at = lines.index(found)
+    path.write_text("\n".join(lines[:at] + [found] * copies + lines[at + 1:]) + "\n")
+    assert_fails(signoff, capsys, "ff_n40C_1v95/sta.tcl", "where one of each is expected")
+
+
+def test_liberty_paths_are_shown_from_their_root(tmp_path, monkeypatch):
+    print("one Liberty under the project's root, one under $PDK_ROOT and one elsewhere")
+    monkeypatch.setenv("PDK_ROOT", "/nokit/pdk")
+    path = tmp_path / "sta.tcl"
+    path.write_text('set ::so::libs [list "/p/lib/ulox__ss_100C_1v60.lib" '
+                    '"/nokit/pdk/sky130A/x/kit__ss_100C_1v60.lib" "/elsewhere/ss_100C_1v60.lib"]\n'
+                    'set ::so::root "/p"\n')
+    assert block_report.corner_liberty(path, "ss_100C_1v60") == [
+        "lib/ulox__CORNER.lib", "$PDK_ROOT/sky130A/x/kit__CORNER.lib", "/elsewhere/CORNER.lib"]
 
 
 def edit_netlist(signoff: Path, variant: str, old: str, new: str) -> None:

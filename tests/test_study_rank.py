@@ -1,6 +1,7 @@
 """Study ranking."""
 from __future__ import annotations
 
+import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,7 @@ from ulox.study.cells import study_cells
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "study"
 LIB = ROOT / "lib"
+KITLIB = FIXTURE / "kitlib"
 TT, SS = rank.CORNERS
 
 # The study's 50 ps edge read at its 20-80 % time, and its 10 fF load, in the Liberty's units
@@ -86,16 +88,16 @@ def replace_line(path: Path, start: str, new: str | None) -> int:
     return number + 1
 
 
-def run_rank(signoff: Path, tmp_path: Path, capsys, lib: Path = LIB) -> tuple[int, str, Path]:
+def run_rank(signoff: Path, tmp_path: Path, capsys, lib: Path = LIB, kitlib: Path = KITLIB) -> tuple[int, str, Path]:
     out = tmp_path / "reports" / "ranking.md"
-    code = rank.main(["--signoff", str(signoff), "--out", str(out), "--lib", str(lib)])
+    code = rank.main(["--signoff", str(signoff), "--out", str(out), "--lib", str(lib), "--kitlib", str(kitlib)])
     captured = capsys.readouterr()
     print(captured.out + captured.err)
     return code, captured.err, out
 
 
-def assert_fails(signoff: Path, tmp_path: Path, capsys, *words: str, lib: Path = LIB) -> None:
-    code, err, out = run_rank(signoff, tmp_path, capsys, lib)
+def assert_fails(signoff: Path, tmp_path: Path, capsys, *words: str, lib: Path = LIB, kitlib: Path = KITLIB) -> None:
+    code, err, out = run_rank(signoff, tmp_path, capsys, lib, kitlib)
     assert code == 1
     assert not out.exists(), f"{out} was written"
     assert "rank: FAIL" in err
@@ -115,11 +117,11 @@ def liberty_delay_ps(library, cell: str, pin: str, when: str, table: str, slew_n
 def test_fixture_gives_the_page(tmp_path, fixture_run):
     print("running python -m ulox.study.rank on the fixture")
     out = tmp_path / "ranking.md"
-    result = subprocess.run([sys.executable, "-m", "ulox.study.rank", "--signoff", str(fixture_run), "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "ulox.study.rank", "--signoff", str(fixture_run), "--out", str(out),
+                             "--kitlib", str(KITLIB)], cwd=ROOT, capture_output=True, text=True)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
-    assert "34 of 34 cross-checks passed" in result.stdout and f"wrote {out}" in result.stdout
+    assert "42 of 42 cross-checks passed" in result.stdout and f"wrote {out}" in result.stdout
     lines = out.read_text().splitlines()
     assert "`make ranking`" in lines[0] and "ulox/study/rank.py" in lines[0] and "by hand" in lines[0]
     assert lines[1].startswith("Run: signoff 1.6c, verdict OPEN, on commit ")
@@ -137,12 +139,17 @@ def test_fixture_gives_the_page(tmp_path, fixture_run):
             "-1.07 | 15.03 | peer | peer | peer | peer |") in lines
     assert lines.index("## Cross-checks") > starts[1]
 
-    # Check the cross-checks: 3 Ulox cells x 3 Liberty checks and 5 cells x energy, at each corner
+    # Check the cross-checks: 5 cells x energy at each corner, and 3 Liberty checks (beside delay 1 ns)
+    # of the 3 Ulox cells at each corner and of the 2 kit cells at ss_100C_1v60, where build/kitlib has them
     checks = [line for line in lines if line.startswith(("| delay |", "| energy |", "| leakage |",
                                                          "| input capacitance |"))]
-    assert len(checks) == 2 * (3 * 3 + 5) and all(line.endswith("| pass |") for line in checks)
-    assert not any("sky130" in line for line in checks if not line.startswith("| energy |"))
-    assert "The project has no Liberty of the kit's cells yet" in out.read_text()
+    assert len(checks) == 2 * 5 + 3 * (2 * 3 + 2) and all(line.endswith("| pass |") for line in checks)
+    kit_checks = [line for line in checks if "sky130" in line and not line.startswith("| energy |")]
+    assert len(kit_checks) == 6 and all(f"| {SS} |" in line for line in kit_checks)
+    assert ("| delay | ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | +0.57 % | A fall, B=0 | 5 % | pass |") in lines
+    assert (f"{KITLIB.as_posix()}/sky130_fd_sc_hd_ulox__CORNER.lib (`make kitlib`), which holds the block's corners; "
+            f"of the study's corners it holds {SS}. At {TT} the project has no Liberty of the kit's cells") in \
+        out.read_text()
 
 
 def test_miss_fails_and_is_written(signoff, tmp_path, capsys):
@@ -416,6 +423,50 @@ def test_missing_liberty_fails(signoff, tmp_path, capsys):
     lib.mkdir()
     shutil.copy(LIB / "ulox__tt_027C_1v80.lib", lib)
     assert_fails(signoff, tmp_path, capsys, "ulox__ss_100C_1v60.lib", lib=lib)
+
+
+def test_kit_cells_are_checked_where_kitlib_has_the_corner():
+    print(f"build/kitlib holds {', '.join(rank.kit_corners())} of the study's corners")
+    assert rank.kit_corners() == [SS]
+
+
+def test_missing_kitlib_fails(signoff, tmp_path, capsys):
+    print("an empty folder as build/kitlib")
+    (tmp_path / "kitlib").mkdir()
+    assert_fails(signoff, tmp_path, capsys, "sky130_fd_sc_hd_ulox__ss_100C_1v60.lib", kitlib=tmp_path / "kitlib")
+
+
+def kitlib_copy(tmp_path: Path) -> Path:
+    kitlib = tmp_path / "kitlib"
+    shutil.copytree(KITLIB, kitlib)
+    return kitlib / f"sky130_fd_sc_hd_ulox__{SS}.lib"
+
+
+def test_kit_cell_missing_from_kitlib_fails(signoff, tmp_path, capsys):
+    print("sky130_fd_sc_hd__xnor2_1 renamed in a copy of the kitlib")
+    path = kitlib_copy(tmp_path)
+    path.write_text(path.read_text().replace('cell ("sky130_fd_sc_hd__xnor2_1")', 'cell ("sky130_fd_sc_hd__nokit_1")'))
+    assert_fails(signoff, tmp_path, capsys, str(path), "sky130_fd_sc_hd__xnor2_1", kitlib=path.parent)
+
+
+def test_kit_delay_twice_its_liberty_is_a_miss(signoff, tmp_path, capsys):
+    print("every cell_rise value of sky130_fd_sc_hd__xor2_1 halved in a copy of the kitlib")
+    path = kitlib_copy(tmp_path)
+    liberty = path.read_text()
+    start = liberty.index('cell ("sky130_fd_sc_hd__xor2_1")')
+    end = liberty.index('cell ("', start + 1)
+    body = re.sub(r"(cell_rise \(\w+\) \{.*?values \()(.*?)(\);)",
+                  lambda match: match.group(1) + re.sub(r"\d+\.\d+(?:e-?\d+)?",
+                                                        lambda value: f"{float(value.group()) / 2:.6g}",
+                                                        match.group(2)) + match.group(3),
+                  liberty[start:end], flags=re.S)
+    path.write_text(liberty[:start] + body + liberty[end:])
+    code, err, out = run_rank(signoff, tmp_path, capsys, kitlib=path.parent)
+    assert code == 1
+    assert "MISS delay of sky130_fd_sc_hd__xor2_1 at ss_100C_1v60" in err
+    lines = out.read_text().splitlines()
+    misses = [line for line in lines if line.endswith("| miss |")]
+    assert misses and all("sky130_fd_sc_hd__xor2_1" in line and f"| {SS} |" in line for line in misses)
 
 
 def test_missing_liberty_arc_fails(signoff, tmp_path, capsys):

@@ -12,11 +12,15 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from ulox import tech
 from ulox.platform import KIT_PREFIX
 from ulox.registers import CheckError, read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-REFERENCE = "kit"
+# The reference: the kit family's layout timed with the project's characterisation of the kit's cells
+REFERENCE = "kit_own"
+# The same layout timed with the kit's own Liberty, shown beside the reference
+KIT = "kit"
 SIGNED_OFF = ("PASS", "OPEN")
 KEYS = ("version", "name", "top", "verdict", "figures", "inputs")
 FIGURES = ("period_ns", "setup_slack_ns", "core_area_um2", "core_width_um", "core_height_um",
@@ -32,9 +36,13 @@ POINT = re.compile(rf"^\s*(?:(?P<fanout>\d+)\s+(?P<cap>{NUMBER})\s+)?(?P<slew>{N
                    rf"(?P<pin>\S+)\s+\((?P<kind>[^()]+)\)\s*$")
 CLOCK_POINT = re.compile(rf"^\s*(?:{NUMBER}\s+){{1,3}}clock \S+.*$")
 EXTERNAL = re.compile(rf"^\s*{NUMBER}\s+{NUMBER}\s+[\^v]\s+input external delay\s*$")
-ARRIVAL = re.compile(rf"^\s*{NUMBER}\s+data arrival time\s*$")
+ARRIVAL = re.compile(rf"^\s*(?P<arrival>{NUMBER})\s+data arrival time\s*$")
 SLACK = re.compile(rf"^\s*(?P<slack>{NUMBER})\s+slack \((?:MET|VIOLATED)\)\s*$")
 HEADER = re.compile(r"^(Startpoint|Endpoint): (\S+)")
+
+# sta.tcl lines that name the Liberty files and the project's root
+LIBS_LINE = re.compile(r'^set ::so::libs \[list((?:\s+"[^"]+")+)\]\s*$', re.M)
+ROOT_LINE = re.compile(r'^set ::so::root "([^"]+)"\s*$', re.M)
 
 # The report gives 4 decimals and report.json 6, so a match is within half a unit of the 4th
 # decimal, rounded up to one unit to allow for the float text of either.
@@ -63,6 +71,7 @@ class TimingPath:
     start_slew_ns: float
     driver_delay_ns: float
     stages: list[Stage]
+    arrival_ns: float
     slack_ns: float
 
 
@@ -76,6 +85,7 @@ class Run:
     figures: dict[str, float]
     corners: dict[str, float]
     paths: dict[str, TimingPath]
+    liberty: list[str]
     cells: Counter
 
 
@@ -127,7 +137,8 @@ def read_path(lines: list[str], where: str) -> TimingPath:
         raise ReportError(f"{where}: path from {headers['Startpoint']} has no input port line")
     return TimingPath(start=headers["Startpoint"], end=headers["Endpoint"],
                       start_slew_ns=float(driver.group("slew")),
-                      driver_delay_ns=float(driver.group("delay")), stages=stages, slack_ns=slack)
+                      driver_delay_ns=float(driver.group("delay")), stages=stages,
+                      arrival_ns=float(ARRIVAL.match(lines[arrivals[0]]).group("arrival")), slack_ns=slack)
 
 
 def read_paths(path: Path) -> list[TimingPath]:
@@ -150,6 +161,34 @@ def read_paths(path: Path) -> list[TimingPath]:
 
 def worst_path(path: Path) -> TimingPath:
     return min(read_paths(path), key=lambda found: found.slack_ns)
+
+
+# sta.tcl
+
+def corner_liberty(path: Path, corner: str) -> list[str]:
+    """The Liberty files that signoff's timing script of a corner reads, each with the corner's name
+    as CORNER, relative to the project's root or to $PDK_ROOT where it lies under either."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from error
+    libs = LIBS_LINE.findall(text)
+    roots = ROOT_LINE.findall(text)
+    if len(libs) != 1 or len(roots) != 1:
+        raise ReportError(f"{path}: {len(libs)} lines that set ::so::libs and {len(roots)} that set "
+                          "::so::root, where one of each is expected")
+    bases = [(Path(roots[0]), ""), (tech.pdk_root(), "$PDK_ROOT/")]
+    found = []
+    for name in re.findall(r'"([^"]+)"', libs[0]):
+        shown = name
+        for base, prefix in bases:
+            try:
+                shown = prefix + Path(name).relative_to(base).as_posix()
+                break
+            except ValueError:
+                continue
+        found.append(shown.replace(corner, "CORNER"))
+    return found
 
 
 # final.v
@@ -218,9 +257,13 @@ def read_run(signoff: Path, variant: str) -> Run:
     if not corners:
         raise ReportError(f"{where}: no setup_slack_func_CORNER_ns figure")
 
-    # Cross-check the worst path of each corner with report.json
+    # Cross-check the worst path of each corner with report.json, and read the Liberty that timed it
     paths = {}
+    liberty: list[str] = []
     for corner, slack in corners.items():
+        for name in corner_liberty(folder / "timing" / "func" / corner / "sta.tcl", corner):
+            if name not in liberty:
+                liberty.append(name)
         rpt = folder / "timing" / "func" / corner / "setup.rpt"
         if not rpt.is_file():
             raise ReportError(f"block-{variant}: corner {corner} has no {rpt}")
@@ -240,12 +283,12 @@ def read_run(signoff: Path, variant: str) -> Run:
     # Count the cells, and refuse kit cells in a Ulox variant
     cells = netlist_cells(folder / "layout" / "final.v", figures["placed_cells"], where)
     kit_cells = sorted(cell for cell in cells if cell.startswith(KIT_PREFIX))
-    if kit_cells and variant != REFERENCE:
+    if kit_cells and variant not in (REFERENCE, KIT):
         raise ReportError(f"block-{variant}: the netlist holds kit cells ({', '.join(kit_cells)})")
 
     return Run(variant=variant, version=str(report["version"]), top=str(report["top"]),
                verdict=report["verdict"], fingerprint=digest[:12], figures=figures,
-               corners=corners, paths=paths, cells=cells)
+               corners=corners, paths=paths, liberty=liberty, cells=cells)
 
 
 # Page
@@ -284,12 +327,23 @@ def worst_corner(run: Run) -> str:
 
 
 def label(run: Run) -> str:
-    return f"{run.variant} (reference)" if run.variant == REFERENCE else run.variant
+    if run.variant == REFERENCE:
+        return f"{run.variant} (reference)"
+    if run.variant == KIT:
+        return f"{run.variant} (kit's Liberty)"
+    return run.variant
+
+
+def table(header: list[str], rows: list[list[str]]) -> list[str]:
+    return ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header),
+            *("| " + " | ".join(row) + " |" for row in rows)]
 
 
 def page(runs: list[Run], tree: str) -> str:
-    corners = list(runs[0].corners)
-    period = runs[0].figures["period_ns"]
+    """The page; runs holds the reference first and the kit run second."""
+    reference, kit, families = runs[0], runs[1], runs[2:]
+    corners = list(reference.corners)
+    period = reference.figures["period_ns"]
     tops = sorted({run.top for run in runs})
     versions = sorted({run.version for run in runs})
     fingerprints = ", ".join(f"{run.variant} {run.fingerprint} ({run.verdict})" for run in runs)
@@ -304,30 +358,59 @@ def page(runs: list[Run], tree: str) -> str:
         f"Each row is the sign-off run of {', '.join(tops)} built on one cell family. The slacks are "
         f"the worst setup slack after routing at each corner, against the {period} ns virtual clock "
         "and the port budgets of signoff/block.limits.toml. Power is signoff's figure at the "
-        "typical corner, with the activity of the testbench. The kit run, on the PDK's own "
-        "sky130_fd_sc_hd cells, is the reference.",
+        "typical corner, with the activity of the testbench.",
+        "",
+        f"The reference is {REFERENCE}: the layout of the {KIT} run, on the PDK's own sky130_fd_sc_hd cells, "
+        "timed with the project's characterisation of those cells (`make kitlib`), so that it and the Ulox "
+        f"families are timed by one characteriser. The {KIT} run is the same layout timed with the kit's own "
+        "Liberty, which is what a user of the kit sees; its figures stand beside the reference and are never "
+        "the basis of a ratio.",
         "",
     ]
 
     # Figures table
     header = ["Variant", *(f"{corner} slack (ns)" for corner in corners), "Worst corner",
               "Core area (um2)", "Cell area (um2)", "Cells", "Wire length (um)", "Power (mW)"]
-    lines += ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
+    rows = []
     for run in runs:
         figures = run.figures
-        row = [label(run), *(f"{run.corners[corner]:.3f}" for corner in corners), worst_corner(run),
-               f"{figures['core_area_um2']:.1f} ({figures['core_width_um']:g} x {figures['core_height_um']:g})",
-               f"{figures['cell_area_um2']:.1f}", f"{figures['placed_cells']:.0f}",
-               f"{figures['wire_length_um']:.1f}", f"{figures['power_mw']:.3f}"]
-        lines.append("| " + " | ".join(row) + " |")
+        rows.append([label(run), *(f"{run.corners[corner]:.3f}" for corner in corners), worst_corner(run),
+                     f"{figures['core_area_um2']:.1f} ({figures['core_width_um']:g} x {figures['core_height_um']:g})",
+                     f"{figures['cell_area_um2']:.1f}", f"{figures['placed_cells']:.0f}",
+                     f"{figures['wire_length_um']:.1f}", f"{figures['power_mw']:.3f}"])
+    lines += table(header, rows)
+
+    # Each family against the reference
+    lines += ["", f"## Against {REFERENCE}", "",
+              "The arrival is the data arrival time of the corner's worst path at the output port, counted "
+              "from the virtual clock's edge, so it holds the input port's budget. The ratio is the "
+              f"family's arrival over {REFERENCE}'s at the same corner: below 1 the family is faster than "
+              f"the kit. The {KIT} run's slack with the kit's own Liberty stands beside.", ""]
+    header = ["Variant", "Corner", "Arrival (ns)", "Slack (ns)", f"Arrival vs {REFERENCE}",
+              f"{REFERENCE} arrival (ns)", f"{REFERENCE} slack (ns)", f"{KIT} slack, kit's Liberty (ns)"]
+    rows = []
+    for run in families:
+        for corner in corners:
+            own = reference.paths[corner]
+            path = run.paths[corner]
+            rows.append([run.variant, corner, f"{path.arrival_ns:.3f}", f"{path.slack_ns:.3f}",
+                         f"{path.arrival_ns / own.arrival_ns:.2f}x", f"{own.arrival_ns:.3f}",
+                         f"{own.slack_ns:.3f}", f"{kit.paths[corner].slack_ns:.3f}"])
+    lines += table(header, rows)
+
+    # Liberty of each run
+    lines += ["", "## Liberty", "",
+              "The Liberty files that signoff's timing read for each run, from timing/func/CORNER/sta.tcl, "
+              "with the corner's name as CORNER.", ""]
+    lines += table(["Variant", "Liberty"],
+                   [[label(run), ", ".join(f"`{name}`" for name in run.liberty)] for run in runs])
 
     # Cells of each netlist
     lines += ["", "## Cells", "",
-              "The cells of each final netlist, taps and fillers left out.", "",
-              "| Variant | Cells |", "| --- | --- |"]
-    for run in runs:
-        counts = ", ".join(f"{count} {cell}" for cell, count in sorted(run.cells.items()))
-        lines.append(f"| {label(run)} | {counts} |")
+              "The cells of each final netlist, taps and fillers left out.", ""]
+    lines += table(["Variant", "Cells"],
+                   [[label(run), ", ".join(f"{count} {cell}" for cell, count in sorted(run.cells.items()))]
+                    for run in runs])
 
     # Worst paths
     lines += ["", "## Worst paths", "",
@@ -335,12 +418,11 @@ def page(runs: list[Run], tree: str) -> str:
               "timing/func/CORNER/setup.rpt of the run, lists its cells from the start port to the "
               "end port.", ""]
     for run in runs:
-        lines += [f"### {label(run)}", "", "| Corner | Start | Cells | End | Slack (ns) |",
-                  "| --- | --- | --- | --- | --- |"]
-        for corner in corners:
-            path = run.paths[corner]
-            cells = ", ".join(f"{stage.instance} ({stage.cell})" for stage in path.stages)
-            lines.append(f"| {corner} | `{path.start}` | {cells} | `{path.end}` | {path.slack_ns:.4f} |")
+        lines += [f"### {label(run)}", ""]
+        lines += table(["Corner", "Start", "Cells", "End", "Slack (ns)"],
+                       [[corner, f"`{run.paths[corner].start}`",
+                         ", ".join(f"{stage.instance} ({stage.cell})" for stage in run.paths[corner].stages),
+                         f"`{run.paths[corner].end}`", f"{run.paths[corner].slack_ns:.4f}"] for corner in corners])
         lines.append("")
     return "\n".join(lines)
 
@@ -351,9 +433,13 @@ def report(variants: list[str], signoff: Path, out: Path) -> None:
     repeated = sorted({variant for variant in variants if variants.count(variant) > 1})
     if repeated:
         raise ReportError(f"variant given twice: {', '.join(repeated)}")
+    missing = [variant for variant in (REFERENCE, KIT) if variant not in variants]
+    if missing:
+        raise ReportError(f"no {' or '.join(missing)} among the variants: the page compares every family "
+                          f"with {REFERENCE} and shows {KIT} beside it")
 
-    # Read every run, the reference first
-    ordered = sorted(variants, key=lambda variant: variant != REFERENCE)
+    # Read every run, the reference first and the kit run second
+    ordered = sorted(variants, key=lambda variant: (variant != REFERENCE, variant != KIT))
     runs = []
     for variant in ordered:
         run = read_run(signoff, variant)
@@ -371,6 +457,12 @@ def report(variants: list[str], signoff: Path, out: Path) -> None:
         if run.figures["period_ns"] != first.figures["period_ns"]:
             raise ReportError(f"block-{run.variant} has period_ns {run.figures['period_ns']:g}, but "
                               f"block-{first.variant} has {first.figures['period_ns']:g}")
+    if runs[1].fingerprint != first.fingerprint:
+        raise ReportError(f"block-{REFERENCE} times layout {first.fingerprint}, but block-{KIT} is layout "
+                          f"{runs[1].fingerprint}: {REFERENCE} must time the {KIT} run's layout")
+    if runs[1].liberty == first.liberty:
+        raise ReportError(f"block-{REFERENCE} and block-{KIT} were timed with the same Liberty "
+                          f"({', '.join(first.liberty)})")
 
     write_whole(out, page(runs, tree_state()))
     print(f"block_report: wrote {out}")

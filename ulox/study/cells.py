@@ -1,13 +1,12 @@
 # Cells of the study
 from __future__ import annotations
 
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ulox import tech
-from ulox.char import logic
+from ulox.char import kit, logic
+from ulox.char.kit import kit_folder
 from ulox.char.library import lef_area
 from ulox.platform import KIT_LIBERTY, KIT_PREFIX
 
@@ -37,10 +36,6 @@ class StudyCell:
         return tuple(self.level(state) for state in logic.states(list(self.inputs)))
 
 
-def kit_folder() -> Path:
-    return tech.pdk_path() / "libs.ref" / "sky130_fd_sc_hd"
-
-
 def bench_cells(config: Path = CONFIG) -> list[str]:
     """The cells of the [[bench]] `study` in the library's configuration, in its order."""
     try:
@@ -61,22 +56,9 @@ def bench_cells(config: Path = CONFIG) -> list[str]:
 def kit_function(cell: str, liberty: Path) -> tuple[str, logic.Expr]:
     """The output pin and function of a kit cell, from the kit's Liberty."""
     try:
-        text = Path(liberty).read_text()
-    except OSError as error:
-        raise StudyError(f"{liberty}: cannot read ({error.strerror})") from None
-    start = text.find(f'cell ("{cell}")')
-    if start < 0:
-        raise StudyError(f"{liberty}: no cell {cell}")
-    end = text.find("cell (", start + 1)
-    body = text[start:end if end > 0 else len(text)]
-    found = re.findall(r'(?<!\w)pin \("(\w+)"\)\s*\{(?:(?!\bpin \().)*?\bfunction\s*:\s*"([^"]*)"\s*;', body, re.S)
-    if len(found) != 1:
-        raise StudyError(f"{liberty}: {cell} has {len(found)} pins with a function, where one is expected")
-    output, function = found[0]
-    try:
-        return output, logic.parse(function)
-    except logic.LogicError as error:
-        raise StudyError(f"{liberty}: {cell}: {error}") from error
+        return kit.kit_function(cell, liberty)
+    except kit.KitError as error:
+        raise StudyError(str(error)) from error
 
 
 def study_cell(name: str, root: Path = Path(".")) -> StudyCell:
@@ -117,18 +99,10 @@ def cell_area(cell: StudyCell, root: Path = Path(".")) -> float:
             return lef_area(Path(root) / "cells" / cell.name / f"{cell.name}.lef")
         except (OSError, ValueError) as error:
             raise StudyError(f"{cell.name}: {error}") from error
-    path = kit_folder() / KIT_LEF
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read ({error.strerror})") from None
-    match = re.search(rf"^MACRO {re.escape(cell.name)}\s*$(.*?)^END {re.escape(cell.name)}\s*$", text, re.M | re.S)
-    if not match:
-        raise StudyError(f"{path}: no MACRO {cell.name}")
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
-    if not size:
-        raise StudyError(f"{path}: MACRO {cell.name} has no SIZE line")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
+        return kit.kit_area(cell.name, kit_folder() / KIT_LEF)
+    except kit.KitError as error:
+        raise StudyError(str(error)) from error
 
 
 def peer(cell: StudyCell, cells: list[StudyCell]) -> StudyCell | None:

@@ -14,6 +14,7 @@ from liberty.types import Group
 
 from ulox.block_report import ReportError, read_report, tree_state, write_whole
 from ulox.char import logic
+from ulox.char.kit import KITLIB, KitError, block_configs, kitlib_corners, kitlib_file
 from ulox.char.liberty import LibertyError, read_liberty, read_table, select_cell, text
 from ulox.char.model import Table
 from ulox.study.cells import BENCH, StudyCell, StudyError, cell_area, peer, study_cells
@@ -382,19 +383,33 @@ def capacitance_check(cell: StudyCell, run: CornerRun, cell_group: Group) -> Che
     return worst("input capacitance", run.corner, cell, CAPACITANCE_BOUND, pairs)
 
 
-def cross_checks(run: CornerRun, cells: list[StudyCell], liberty: Path) -> list[Check]:
+def cross_checks(run: CornerRun, cells: list[StudyCell], liberty: Path, kit_liberty: Path | None) -> list[Check]:
+    """Every cell's energy check, and its delay, leakage and input capacitance checks against its
+    Liberty: lib/ for a Ulox cell, build/kitlib for a kit cell at a corner that it has."""
     checks = [energy_check(cell, run) for cell in cells]
-    library = read_liberty(liberty)
+    libraries = {False: (liberty, read_liberty(liberty))}
+    if kit_liberty is not None:
+        libraries[True] = (kit_liberty, read_liberty(kit_liberty))
     for cell in cells:
-        if cell.kit:
+        if cell.kit not in libraries:
             continue
+        path, library = libraries[cell.kit]
         try:
             cell_group = select_cell(library, cell.name)
             checks += [delay_check(cell, run, cell_group), delay_check(cell, run, cell_group, slow=True),
                        leakage_check(cell, run, cell_group), capacitance_check(cell, run, cell_group)]
         except LibertyError as error:
-            raise RankError(f"{liberty}: {cell.name}: {error}") from error
+            raise RankError(f"{path}: {cell.name}: {error}") from error
     return checks
+
+
+def kit_corners() -> list[str]:
+    """The study's corners at which build/kitlib holds the kit's cells."""
+    try:
+        kitlib = kitlib_corners(block_configs())
+    except KitError as error:
+        raise RankError(str(error)) from error
+    return [corner for corner in CORNERS if corner in kitlib]
 
 
 # Page
@@ -430,8 +445,22 @@ def ranking_table(rows: list[Row], cells: list[StudyCell]) -> list[str]:
     return lines
 
 
+def liberty_note(runs: list[CornerRun], kit_at: list[str], kitlib: Path) -> str:
+    """Which Liberty each cell's delay, leakage and input capacitance are checked against, and where not."""
+    text = (f"A Ulox cell's Liberty is lib/{LIBERTY.format(corner='CORNER')}. A kit cell's is the project's "
+            f"characterisation of the kit's cells, {kitlib_file('CORNER', kitlib).as_posix()} (`make kitlib`), "
+            "which holds the block's corners")
+    others = [run.corner for run in runs if run.corner not in kit_at]
+    if kit_at:
+        text += f"; of the study's corners it holds {' and '.join(kit_at)}"
+    if others:
+        text += (f". At {' and '.join(others)} the project has no Liberty of the kit's cells, so the kit cells' "
+                 "delay, leakage and input capacitance are not checked there")
+    return text + "."
+
+
 def page(runs: list[CornerRun], tables: dict[str, list[Row]], checks: list[Check], cells: list[StudyCell],
-         version: str, verdict: str, tree: str) -> str:
+         kit_at: list[str], kitlib: Path, version: str, verdict: str, tree: str) -> str:
     first = runs[0].figures
     supplies = " and ".join(f"{run.figures['supply_V']:g} V at {run.corner}" for run in runs)
     kit = " and ".join(cell.name for cell in cells if cell.kit)
@@ -469,7 +498,7 @@ def page(runs: list[CornerRun], tables: dict[str, list[Row]], checks: list[Check
         "each cell's difference farthest from zero with the arc, case, state or pin where it occurs.",
         "",
         f"- Delay: each of the eight arcs against cell_rise or cell_fall of the same arc (related_pin and "
-        f"when) in lib/{LIBERTY.format(corner='CORNER')}, read bilinearly at an input slew of {slew_ps:g} ps "
+        f"when) in the cell's Liberty, read bilinearly at an input slew of {slew_ps:g} ps "
         f"(the 20-80 % time of a {first['fast_edge_ps']:g} ps ramp) and {first['load_fF']:g} fF.",
         f"- Delay 1 ns: the same with {first['slow_edge_ps']:g} ps edges, read at "
         f"{SLEW_SHARE * first['slow_edge_ps']:g} ps.",
@@ -478,8 +507,7 @@ def page(runs: list[CornerRun], tables: dict[str, list[Row]], checks: list[Check
         "- Input capacitance: each input against the Liberty's pin capacitance, which is characterised "
         "at other slews and loads.",
         "",
-        "The project has no Liberty of the kit's cells yet, so the delay, leakage and input capacitance "
-        "checks cover the Ulox cells only.",
+        liberty_note(runs, kit_at, kitlib),
         "",
         "| Check | Corner | Cell | Worst difference | At | Bound | Result |",
         "| --- | --- | --- | --- | --- | --- | --- |",
@@ -490,7 +518,7 @@ def page(runs: list[CornerRun], tables: dict[str, list[Row]], checks: list[Check
     return "\n".join(lines) + "\n"
 
 
-def rank(signoff: Path, out: Path, lib: Path) -> bool:
+def rank(signoff: Path, out: Path, lib: Path, kitlib: Path) -> bool:
     """Write the page; true when every cross-check passes."""
     cells = study_cells()
     version, verdict = run_report(signoff / "report.json")
@@ -508,8 +536,10 @@ def rank(signoff: Path, out: Path, lib: Path) -> bool:
 
     # Cross-check each corner
     checks = []
+    kit_at = kit_corners()
     for run in runs:
-        checks += cross_checks(run, cells, lib / LIBERTY.format(corner=run.corner))
+        kit_liberty = kitlib_file(run.corner, kitlib) if run.corner in kit_at else None
+        checks += cross_checks(run, cells, lib / LIBERTY.format(corner=run.corner), kit_liberty)
     checks.sort(key=lambda check: CHECKS.index(check.name))
     misses = [check for check in checks if not check.passed]
     for check in misses:
@@ -517,7 +547,7 @@ def rank(signoff: Path, out: Path, lib: Path) -> bool:
               f"at {check.item}, beyond {100 * check.bound:g} %", file=sys.stderr)
     print(f"rank: {len(checks) - len(misses)} of {len(checks)} cross-checks passed")
 
-    write_whole(out, page(runs, tables, checks, cells, version, verdict, tree_state()))
+    write_whole(out, page(runs, tables, checks, cells, kit_at, kitlib, version, verdict, tree_state()))
     print(f"rank: wrote {out}")
     return not misses
 
@@ -527,10 +557,12 @@ def main(argv: list[str] | None = None) -> int:
                                      description="Rank the study's cells from the library's sign-off run.")
     parser.add_argument("--signoff", type=Path, default=Path("build/signoff/ulox"))
     parser.add_argument("--out", type=Path, default=Path("reports/ranking.md"))
-    parser.add_argument("--lib", type=Path, default=Path("lib"), help="folder of the Liberty files")
+    parser.add_argument("--lib", type=Path, default=Path("lib"), help="folder of the library's Liberty files")
+    parser.add_argument("--kitlib", type=Path, default=KITLIB,
+                        help="folder of the project's Liberty of the kit's cells (make kitlib)")
     args = parser.parse_args(argv)
     try:
-        return 0 if rank(args.signoff, args.out, args.lib) else 1
+        return 0 if rank(args.signoff, args.out, args.lib, args.kitlib) else 1
     except (RankError, StudyError, LibertyError, ReportError) as error:
         print(f"rank: FAIL, {error}", file=sys.stderr)
         return 1
