@@ -2,8 +2,8 @@ Ulox design review table
 ========================
 
 This table answers every finding of the Ulox design reviews: the first round (D1 to D14), the
-second review of the plan (case 1), the third round (D15 and D16), the fourth round (D17 to D22) and the fifth round (D23 to
-D27), followed by one fault that the plan's own trial block found. Each row gives the failing case, its severity, the fix or the reason for none,
+second review of the plan (case 1), the third round (D15 and D16), the fourth round (D17 to D22), the fifth round (D23 to
+D27) and the sixth round (D28 to D31), followed by one fault that the plan's own trial block found. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row that is not built yet names the issue or the step of the
 plan's order of work (Ulox architecture, section 14) that builds it, and the rows of signoff/pending
 that stay open until then.
@@ -380,7 +380,7 @@ behaviour.
        fails a Ulox variant whose netlist holds a kit cell.
      - block/ulox.mk sets the glob for every Ulox variant (issues 16 and 18). ``make report``
        (ulox/block_report.py) counts the cells of each variant's final netlist and fails when a
-       variant other than kit holds a sky130_fd_sc_hd__ cell. tests/test_block_report.py plants
+       variant other than kit and kit_own holds a sky130_fd_sc_hd__ cell. tests/test_block_report.py plants
        one in a copy of the all variant's netlist, which must fail. No variant holds one in the
        runs of issue 18. ABC maps no Ulox family yet, so the glob is tried again with
        ulox_nand2_1 and ulox_nor2_1 (issue 23).
@@ -426,6 +426,72 @@ behaviour.
        tt_027C_1v80 five arcs then miss 5 % (the farthest -6.71 %, ulox_xor2_tg_1 A fall with
        B = 0, a falling output), and the test requires the miss. At ss_100C_1v60 no arc misses
        (-4.71 % at most), so that corner alone would not catch the wrong reading.
+
+Sixth round
+-----------
+
+A probe characterised the kit's xor2_1, xnor2_1 and buf_2, extracted by ``signoff extract``, with the
+project's characteriser at tt_025C_1v80 and ss_100C_1v60, and timed the kit variant's routed block
+with them. One reviewer read the plan's change (like for like) against the whole plan and signoff's
+help.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D28
+     - The block's ratios to the kit mix two characterisations. On the same extracted netlists the
+       kit's ss_100C_1v60 tables are 4 to 17 % slower than the project's characteriser, and the
+       kit variant's worst setup slack at ss_100C_1v60 is 0.748 ns with the kit's Liberty and
+       0.977 ns with the project's.
+     - medium: the all variant's lead over the kit reads 0.81x of the kit's arrival instead of
+       0.92x
+     - ``make kitlib`` characterises the like-for-like kit set with the library's characteriser;
+       variant kit_own signs off the kit variant's layout with it; the Ulox variants take the
+       driver cell from it; reports/block.md ranks every family against kit_own, with the kit
+       variant's slack beside and the Liberty of each run.
+     - Built in issue 29. The sign-off runs of this issue: kit_own's worst setup slack at
+       ss_100C_1v60 is 0.977 ns and the kit variant's 0.748 ns, and the all variant's arrival is
+       0.92x of kit_own's there (block/README.md, Results). ``make ranking`` holds the 8 delays
+       of the kit's xor2_1 and xnor2_1 in build/kitlib at ss_100C_1v60 within 5 % of the study's
+       bench (0.57 % at most at 50 ps), and tests/test_study_rank.py halves one kit cell's
+       cell_rise tables in a copy, which must miss. tests/test_block_report.py checks the ratios
+       against the arrivals of the fixtures' setup.rpt, and fails a kit_own of another layout or
+       of the kit's Liberty.
+   * - D29
+     - With the kitlib step, the 2-core budget of CI no longer closed, and moving the kit block
+       out of CI would delete the layout that kit_own signs off.
+     - high: CI on 2 cores would overrun, or kit_own would fail on a missing file
+     - The budget is recounted from measured runs; deck size is the first lever, and the kit
+       block stays in CI.
+     - The closing note of issue 29 gives the CPU time of ``make kitlib`` and the CI times on 2
+       and 8 cores.
+   * - D30
+     - kit_own has no flow, but the Makefile had one list of families for flows, the register
+       check and the sign-offs; and build/kitlib had no step in ``make test``.
+     - high: ``make blocks`` would call the flow with a configuration that does not exist, or
+       ``make signoff`` would never sign kit_own off
+     - FAMILIES drives the flows and ``make registers``; VARIANTS (the families and kit_own)
+       drives the sign-offs and ``make report``; ``kitlib`` follows ``lib`` in ``make test``.
+     - The Makefile (issue 29). tests/test_char_kit.py: a kit cell that the kit's CDL lacks, a
+       corner that the library cannot characterise and a file of build/kitlib read under
+       another corner's name each fail ``python -m ulox.char kit``, naming it; the block
+       configurations read build/kitlib at the block's three corners. A kit cell that
+       build/kitlib lacks makes signoff's kit_own run fail by itself; the kit variant's netlist
+       holds only buf_2, xor2_1 and xnor2_1, which build/kitlib has.
+   * - D31
+     - Step 8d of the plan still named the kit's xnor2_2, which the kit configuration does not
+       hold after D25.
+     - medium: a drive-2 study listing it would find no extracted netlist
+     - The drive-2 study names the kit's xor2_2 alone.
+     - signoff/kit.toml holds xor2_2 and no xnor2_2, and
+       tests/test_char_kit.py::test_kit_cells_are_the_like_for_like_set_with_arcs requires it.
+       The drive-2 study itself is not built yet (step 8d of the plan's order of work).
 
 Tap implants at the rails
 -------------------------

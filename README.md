@@ -13,9 +13,9 @@ installs the pinned packages of `pyproject.toml` into it):
     make test     # the tests and the sign-off
 
 `make test` runs, in order: `check-tools`, `venv`, `unit` (pytest), `gds`, `tap-corner`, `lef`,
-`pin-access`, `extract`, `lib`, `verilog`, `blocks`, `registers`, then `signoff run
-signoff/ulox.toml`, `signoff run signoff/block.toml` for each family of the block, `report` and
-`ranking`. It prints the time of each step and, after the last verdict, the rows of
+`pin-access`, `extract`, `lib`, `kitlib`, `verilog`, `blocks`, `registers`, then `signoff run
+signoff/ulox.toml`, `signoff run signoff/block.toml` for each variant of the block (the families
+all, kit, aoi and tg, and kit_own), `report` and `ranking`. It prints the time of each step and, after the last verdict, the rows of
 `signoff/pending`. It fails when pytest fails, when any signoff run says FAIL or ERROR, or when the
 block report or the ranking cannot be written or a cross-check of the ranking misses. `make clean` removes `build/`.
 
@@ -99,6 +99,12 @@ netlist that `signoff extract` writes (`build/extracted/CELL.spice`) with the ki
 is one ngspice deck, run in its own folder under `build/char/`, and the decks share a pool of one
 worker a core. `make lib` prints the CPU seconds of each deck.
 
+`make kitlib` runs the same characteriser, grid and decks on the kit's cells of `signoff/kit.toml`
+(inv_1, buf_2, nand2_1, nor2_1, xor2_1, xor2_2 and xnor2_1, extracted by `make extract` from the
+kit's GDS) at the block's three corners, into `build/kitlib/sky130_fd_sc_hd_ulox__CORNER.lib`, so
+that the block compares the library with the kit through one characteriser. Those files are built,
+never committed.
+
 | figure | how it is measured |
 |---|---|
 | delay | input 50 % to output 50 % |
@@ -151,14 +157,16 @@ delay of each of the 8 arcs with 50 ps and 1 ns edges into 10 fF, the energy per
 10 fF and with no load, the short-circuit share, the input capacitance and the leakage of each input
 state. `make ranking` then writes `reports/ranking.md` from that run, ranking the cells by their
 slowest arc at each corner, and compares the delays, leakage and input capacitance with the
-library's Liberty and the energy with C·V². `doc/study.md` describes the method and its caveats and
+library's Liberty (the kit's cells with `build/kitlib` at ss_100C_1v60) and the energy with C·V².
+`doc/study.md` describes the method and its caveats and
 gives the ranking.
 
     signoff sim signoff/ulox.toml study --corner ss_100C_1v60    # the bench alone at one corner
     make ranking                                                 # reports/ranking.md
 
-`make extract` also extracts the kit's cells of the study into `build/extracted/` through
-`signoff/kit.toml`, a configuration that `signoff extract` alone reads.
+`make extract` also extracts the kit's cells of the study, and the rest of the kit's like-for-like
+set, into `build/extracted/` through `signoff/kit.toml`, a configuration that `signoff extract` alone
+reads.
 
 ## Cells
 
@@ -197,7 +205,9 @@ signoff's cell checks never place a cell, so the library is also judged by a blo
 cell, and signoff's routed check requires that its GDS passes the kit's DRC in Magic and KLayout
 and LVS. The aoi and tg variants map the RTL onto one XOR2 family each, and the kit variant is the
 same RTL on the kit's own cells. Each variant is signed off as kind block, with the RTL, a
-testbench and timing at the kit's three corners, and `reports/block.md` compares them.
+testbench and timing at the kit's three corners. A fifth sign-off, kit_own, times the kit
+variant's layout with `build/kitlib`, and `reports/block.md` compares every family with it, the
+kit variant's figures beside.
 
     make platform            # stages the flow's platform, build/platform/ulox7t
     make block               # places and routes the all variant in build/block/all (about a minute)
@@ -205,7 +215,8 @@ testbench and timing at the kit's three corners, and `reports/block.md` compares
     make blocks              # every variant: all, kit, aoi and tg
     make registers           # each variant's final netlist holds no flip-flop or latch
     signoff run signoff/block.toml -D family=kit
-    make report              # reports/block.md from the four sign-off runs
+    signoff run signoff/block.toml -D family=kit_own    # needs `make kitlib`
+    make report              # reports/block.md from the five sign-off runs
 
 `block/README.md` describes the variants, the platform, the flow's steps that the library cannot
 serve yet, the sign-off and the block's figures.

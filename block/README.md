@@ -2,7 +2,8 @@
 
 The block is ulox_parity, the parity of a 16-bit word. It is built in several variants, called
 families, and each is signed off by signoff as kind block (`signoff/block.toml`), against the
-RTL, its testbench and the constraints of `block/constraint.sdc`:
+RTL, its testbench and the constraints of `block/constraint.sdc`. A fifth sign-off, kit_own, times
+the kit family's layout with the project's own characterisation of the kit's cells:
 
 | family | netlist | platform | flow settings |
 |---|---|---|---|
@@ -10,9 +11,12 @@ RTL, its testbench and the constraints of `block/constraint.sdc`:
 | aoi | the RTL mapped onto ulox_xor2_aoi_1, ulox_xnor2_oai_1 and ulox_inv_1 (`map/aoi.v`) | ulox7t | `aoi.mk` |
 | tg | the RTL mapped onto ulox_xor2_tg_1 and ulox_inv_1 (`map/tg.v`) | ulox7t | `tg.mk` |
 | kit | the RTL, synthesised by the flow onto the kit's cells | stock sky130hd | `kit.mk` |
+| kit_own | the kit family's final views, not rerun | stock sky130hd | none: it has no flow |
 
-The aoi and tg families compare the two XOR2 topologies in the same block, and the kit variant is
-the reference for both. The three Ulox variants share the settings of `ulox.mk`.
+The aoi and tg families compare the two XOR2 topologies in the same block. The reference for every
+family is kit_own, which is timed by the same characteriser as the Ulox cells; the kit variant,
+timed with the kit's own Liberty, stands beside it (see "The kit timed like for like" below). The
+three Ulox variants share the settings of `ulox.mk`.
 
 The all variant is also the library's routed block, which signoff's routed check reads
 (`[routed]` in `signoff/ulox.toml`). That check requires that the block uses each row cell as now
@@ -160,6 +164,34 @@ step included. Two settings keep the comparison like for like:
 The flow puts a sky130_fd_sc_hd__buf_2 at each port after the floorplan is sized from the
 synthesised netlist, so `kit.mk` asks for 35 % utilisation to end near the all variant's core.
 
+## The kit timed like for like
+
+The kit's own Liberty and the project's characteriser disagree on the same cells, most at the slow
+corner (Ulox design review D28), so a ratio between a Ulox family timed with the project's Liberty
+and the kit variant timed with the kit's would mix two characterisations. Three steps keep every
+ratio to one characteriser:
+
+- `make extract` also extracts the kit's like-for-like cells that have timing arcs (inv_1, buf_2,
+  nand2_1, nor2_1, xor2_1, xor2_2 and xnor2_1; conb_1 has no input) from the kit's GDS through
+  `signoff/kit.toml`, a configuration that `signoff extract` alone reads.
+- `make kitlib` characterises them with the library's characteriser, its grid and decks
+  unchanged (`python -m ulox.char kit`), into
+  `build/kitlib/sky130_fd_sc_hd_ulox__CORNER.lib`, at each corner whose Liberty a block
+  configuration reads from `build/kitlib`: ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95. It fails,
+  naming the cell or corner, when a cell of `signoff/kit.toml` is not in the kit's CDL, when a
+  configuration reads a file of `build/kitlib` under another corner's name, or when the library's
+  configuration gives no process, vdd and temp for a corner. It is built in CI and not committed.
+- Variant kit_own (`signoff/block/kit_own.toml`) signs off the kit variant's final views, as the
+  kit flow left them, with those files as each corner's Liberty. It has no flow: the Makefile's
+  FAMILIES drive the flows and `make registers`, and VARIANTS (the families and kit_own) drive the
+  sign-offs and the report. A kit cell that `build/kitlib` lacks, such as a diode from antenna
+  repair or conb_1, would make the kit_own sign-off fail.
+
+The Ulox variants take the ports' driver cell, sky130_fd_sc_hd__buf_2, from the same files, so
+every variant of the comparison models the driver alike. `make ranking` checks the kit's xor2_1
+and xnor2_1 in `build/kitlib` at ss_100C_1v60 against the study's bench, which simulates the same
+extracted netlists: every arc within 5 %, as for the Ulox cells (`reports/ranking.md`).
+
 ## Steps left out
 
 The library has no buffer, tie cell, clock buffer or diode yet, so the flow cannot repair or buffer.
@@ -191,17 +223,19 @@ MX row shares its n-well with the R0 row below it and its p-well with the R0 row
 
 ## Sign-off
 
-    signoff run signoff/block.toml -D family=all     # also aoi, tg and kit
-    make report                                     # reports/block.md from the four runs
+    signoff run signoff/block.toml -D family=all     # also aoi, tg, kit and kit_own
+    make report                                     # reports/block.md from the five runs
 
 `signoff/block.toml` includes the locked limits (`signoff/block.limits.toml`) and the family's
 file in `signoff/block/`. The Ulox variants include `signoff/block/ulox.toml` from theirs. The
 design, its RTL, testbench and constraints are named in `designs/ulox_parity.json`. signoff proves
 the final netlist equal to the RTL, simulates the testbench on the RTL and on both netlists,
 extracts parasitics and times the layout at ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95, and runs
-DRC, LVS, antenna, placement, routing, grid, power and IR checks. The Ulox variants give signoff the library's LEF, GDS and CDL as their
-platform, and at each corner the library's Liberty with the kit's Liberty of that corner as
-extra_lib, because the constraints name the kit's sky130_fd_sc_hd__buf_2 as the ports' driver.
+DRC, LVS, antenna, placement, routing, grid, power and IR checks. The Ulox variants give signoff the
+library's LEF, GDS and CDL as their platform, and at each corner the library's Liberty with
+`build/kitlib/sky130_fd_sc_hd_ulox__CORNER.lib` as extra_lib, because the constraints name the
+kit's sky130_fd_sc_hd__buf_2 as the ports' driver. kit_own includes `signoff/block/kit.toml` for the
+kit variant's views and gives `build/kitlib` as each corner's Liberty, in place of the kit's.
 
 The record check compares the main figures with `runs/signoff.csv`. After a change that moves
 them, run each family with `--record` and commit the file.
@@ -223,21 +257,32 @@ reads each family's `6_final.v` with the Liberty of its cells and fails on any f
 
 ## Results
 
-`make report` writes `reports/block.md` from the four sign-off runs: the worst setup slack at each
-corner, the core and cell areas, the cell count, the wire length and power, the cells of each final
-netlist, and the worst path at each corner. The page names the commit and the layout of each run.
-It fails when a run is missing, did not sign off whole (a verdict other than PASS or OPEN), lacks a
-figure or a timing report, or when the slack of a timing report differs from the run's figure. It
-also fails when a Ulox variant holds a kit cell.
+`make report` writes `reports/block.md` from the five sign-off runs: the worst setup slack at each
+corner, the core and cell areas, the cell count, the wire length and power, each family's worst-path
+arrival against kit_own's with the kit variant's slack beside, the Liberty that timed each run, the
+cells of each final netlist, and the worst path at each corner. The page names the commit and the
+layout of each run. It fails when a run is missing, did not sign off whole (a verdict other than
+PASS or OPEN), lacks a figure, a timing report or a timing script, or when the slack of a timing
+report differs from the run's figure. It also fails when a Ulox variant holds a kit cell, when
+kit_own times a layout other than the kit variant's, and when kit_own and kit were timed with the
+same Liberty.
 
-In the CI run on 2 cores at commit 1aa2bd3, from which the committed `reports/block.md` comes,
-every variant ended SIGNOFF OPEN, with crossings as the only open item, and both family faults
-were caught. The aoi family has the most
-slack at every corner. Its worst path at ss_100C_1v60 is six cells long, a port inverter, five
-XOR2 and XNOR2 gates and the output inverter, as in the all variant. The tg family has the least
-slack of the Ulox variants, because every XNOR of the tree costs it an inverter after a
-ulox_xor2_tg_1, so its worst path holds four ulox_xor2_tg_1 and six ulox_inv_1. The same
-inverters, and the larger TG cell, give it the largest core.
+@RUN@, from which the committed `reports/block.md` comes, every variant ended SIGNOFF OPEN, with
+crossings as the only open item, and both family faults were caught. Against kit_own, the worst
+path's arrival (from the virtual clock's edge, the input budget included) is:
+
+| family | ss_100C_1v60 | tt_025C_1v80 | ff_n40C_1v95 |
+|---|---|---|---|
+| aoi | 0.89x | 0.91x | 0.91x |
+| all | 0.92x | 0.94x | 0.95x |
+| tg | 0.98x | 0.97x | 0.96x |
+
+The aoi family has the most slack of the Ulox variants at every corner, and more than kit_own.
+Its worst path at ss_100C_1v60 is six cells
+long, a port inverter, five XOR2 and XNOR2 gates and the output inverter, as in the all variant.
+The tg family has the least slack of the Ulox variants, because every XNOR of the tree costs it an
+inverter after a ulox_xor2_tg_1, so its worst path holds four ulox_xor2_tg_1 and six ulox_inv_1.
+The same inverters, and the larger TG cell, give it the largest core.
 
 The cell areas are the LEF sizes of the netlist's cells: ulox_inv_1 is 3.2844 um2, ulox_xor2_aoi_1
 and ulox_xnor2_oai_1 are 7.6636 um2, and ulox_xor2_tg_1 is 9.8532 um2. These give the figures
@@ -249,14 +294,17 @@ that signoff reports:
 | aoi | 17 x 3.2844 + 15 x 7.6636 | 170.789 um2 |
 | tg | 26 x 3.2844 + 15 x 9.8532 | 233.192 um2 |
 
-The Ulox cells are timed with the project's Liberty and the kit's cells with the kit's. The kit's
-worst path is 1.73 times slower at ss_100C_1v60 than at tt_025C_1v80, and the all variant's 1.45
-times. The project's characteriser (`python -m ulox.char cell` on the xnor2_1 subcircuit of the
-kit's `sky130_fd_sc_hd.spice`, with no parasitics) gives the kit's xnor2_1 a ratio of 1.32 to 1.35
-between the same corners at a 0.15 ns input slew and 5 fF, where the kit's Liberty gives 1.49 to
-1.55. Part of the difference at the slow corner therefore comes from the two characterisations
-and not from the cells, so no ratio to the kit is taken until the kit's cells are timed with the
-project's characterisation. The study measures the kit's cells on the project's own bench.
+The kit's layout is the same in kit and kit_own, and only the Liberty differs. At ss_100C_1v60 the
+kit's own tables make its worst path 1.952 ns long, 13 % longer than the project's characterisation
+makes it (1.723 ns), so the kit variant's slack there is 0.748 ns and kit_own's 0.977 ns. At
+tt_025C_1v80 the kit's tables are 3 % faster (1.130 ns against 1.165 ns), and at ff_n40C_1v95 15 %
+faster (0.777 ns against 0.910 ns). Timed with the kit's Liberty, the kit's worst path is 1.73
+times slower at ss_100C_1v60 than at tt_025C_1v80; timed with the project's, it is 1.48 times
+slower, close to the all variant's 1.44. So most of the gap that the kit's own Liberty shows
+between the corners comes from the two characterisations and not from the cells, and with one
+characteriser the all variant's lead over the kit at ss_100C_1v60 is 0.92x of the kit's arrival
+where the two Liberty sets gave 0.81x. The Ulox variants' slacks moved by at most 7 ps when their
+driver cell came from `build/kitlib` instead of the kit's Liberty.
 
 In every Ulox variant detailed routing ended with 0 violations, and tapcell and the filler step
 added only ulox_tap.

@@ -22,8 +22,9 @@ it prints:
     signoff sim signoff/ulox.toml study --corner tt_027C_1v80
     .venv/bin/python -m ulox.study.rank --signoff build/signoff/ulox.sim.study --out /tmp/ranking.md
 
-The second line needs a run at both corners. The kit's cells of the study are also extracted into
-`build/extracted/` by `make extract` through `signoff/kit.toml`, for use outside signoff.
+The second line needs a run at both corners, and `build/kitlib` from `make kitlib`. The kit's cells
+of the study are also extracted into `build/extracted/` by `make extract` through `signoff/kit.toml`,
+which `make kitlib` characterises.
 
 ## Method
 
@@ -80,17 +81,18 @@ misses its bound.
 
 | check | against | bound |
 |---|---|---|
-| delay, every arc of every Ulox cell | the cell's Liberty in `lib/` at input slew 0.6 times the study's edge (30 ps) and 10 fF | 5 % |
+| delay, every arc of every Ulox cell, and of every kit cell at ss_100C_1v60 | the cell's Liberty at input slew 0.6 times the study's edge (30 ps) and 10 fF | 5 % |
 | delay with 1 ns edges, the same arcs | the same tables at 0.6 ns | 5 % |
 | energy into 10 fF, every cell and case | no-load energy plus C·V² of 10 fF | 10 % |
-| leakage, every state of every Ulox cell | the Liberty's leakage_power of the same state | 5 % |
-| input capacitance of every Ulox cell | the Liberty's pin capacitance | 10 % |
+| leakage, every state of the same cells | the Liberty's leakage_power of the same state | 5 % |
+| input capacitance of the same cells | the Liberty's pin capacitance | 10 % |
 
 The Liberty's slew index is the 20 to 80 % time, which is 0.6 times a 0 to 100 % ramp, so the tables
 are read at 30 ps for the study's 50 ps edge and at 0.6 ns for its 1 ns edge. The Liberty comes from
-the project's own characteriser on the same extracted netlists, by another deck. The kit's cells
-have no Liberty of the project's yet, so their delays, leakage and capacitance are not
-cross-checked.
+the project's own characteriser on the same extracted netlists, by another deck: `lib/` for a Ulox
+cell, and for a kit cell `build/kitlib/sky130_fd_sc_hd_ulox__ss_100C_1v60.lib` (`make kitlib`). That
+file holds the block's corners, of which ss_100C_1v60 is also the study's, so at tt_027C_1v80 the
+kit cells' delays, leakage and capacitance are not cross-checked.
 
 ## Caveats
 
