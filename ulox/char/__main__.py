@@ -16,25 +16,25 @@ from ulox.char.library import (CONFIG, GENERATOR, LIMITS, _characterise, lef_are
 
 
 def characterise_library(specs: list[decks.CellSpec], corners: list[model.Corner], name: Callable[[str], str],
-                         source: str, work: Path, out: Path, jobs: int) -> None:
+                         source: str, work: Path, out: Path, workers: int) -> None:
     """Every cell at every corner in one pool, one run folder a worker, into one Liberty file a corner
     named out/NAME.lib, NAME given by name(corner)."""
-    jobs_list = [(decks.build_deck(spec, corner), work / spec.name / corner.name)
-                 for corner in corners for spec in specs]
+    runs = [(decks.build_deck(spec, corner), work / spec.name / corner.name)
+            for corner in corners for spec in specs]
     started = time.time()
-    results = run_all(jobs_list, jobs)
-    for (deck, _), (_, cpu) in zip(jobs_list, results):
+    results = run_all(runs, workers)
+    for (deck, _), (_, cpu) in zip(runs, results):
         print(f"char: {deck.cell.name} at {deck.corner.name}: {len(deck.jobs)} runs, {cpu:.1f} CPU s")
     out.mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        cells_here = [cell for (deck, _), (cell, _) in zip(jobs_list, results) if deck.corner == corner]
+        cells_here = [cell for (deck, _), (cell, _) in zip(runs, results) if deck.corner == corner]
         library = model.Library(name(corner.name), corner, cells_here, GENERATOR,
                                 f"{source} with the kit's models, section {corner.process}")
         path = out / f"{name(corner.name)}.lib"
         save_liberty(library, path)
         print(f"char: wrote {path}")
     cpu = sum(seconds for _, seconds in results)
-    print(f"char: {len(jobs_list)} decks in {time.time() - started:.0f} s on {jobs} workers, {cpu:.0f} CPU s")
+    print(f"char: {len(runs)} decks in {time.time() - started:.0f} s on {workers} workers, {cpu:.0f} CPU s")
 
 
 def library_main(args) -> int:

@@ -1,8 +1,4 @@
-# The kit's cells characterised by the project (`make kitlib`)
-#
-# The cells are those of signoff/kit.toml, extracted by `signoff extract` into build/extracted. The
-# corners are those whose Liberty the block's sign-off configurations read from build/kitlib, so
-# that `make kitlib` writes each file that a block sign-off reads and no other.
+# Kit cells for make kitlib
 from __future__ import annotations
 
 import re
