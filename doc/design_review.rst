@@ -455,7 +455,7 @@ help.
        variant kit_own signs off the kit variant's layout with it; the Ulox variants take the
        driver cell from it; reports/block.md ranks every family against kit_own, with the kit
        variant's slack beside and the Liberty of each run.
-     - Built in issue 29. The sign-off runs of this issue: kit_own's worst setup slack at
+     - Built in issue 29. In the CI run on 2 cores at 61c9e18, kit_own's worst setup slack at
        ss_100C_1v60 is 0.977 ns and the kit variant's 0.748 ns, and the all variant's arrival is
        0.92x of kit_own's there (block/README.md, Results). ``make ranking`` holds the 8 delays
        of the kit's xor2_1 and xnor2_1 in build/kitlib at ss_100C_1v60 within 5 % of the study's
@@ -469,8 +469,10 @@ help.
      - high: CI on 2 cores would overrun, or kit_own would fail on a missing file
      - The budget is recounted from measured runs; deck size is the first lever, and the kit
        block stays in CI.
-     - The closing note of issue 29 gives the CPU time of ``make kitlib`` and the CI times on 2
-       and 8 cores.
+     - The CI run on 2 cores (``taskset -c 0,1``) at 61c9e18 took 28 min 38 s, against the
+       plan's budget of about 46 min, with 31 min of margin against 60. In it ``make kitlib``
+       took 340 s (584 CPU s for 21 decks), ``make lib`` 288 s, the kit_own sign-off 67 s. The
+       kit block stays in CI. The closing note of issue 29 gives the run on 8 cores.
    * - D30
      - kit_own has no flow, but the Makefile had one list of families for flows, the register
        check and the sign-offs; and build/kitlib had no step in ``make test``.

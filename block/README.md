@@ -267,7 +267,7 @@ report differs from the run's figure. It also fails when a Ulox variant holds a 
 kit_own times a layout other than the kit variant's, and when kit_own and kit were timed with the
 same Liberty.
 
-@RUN@, from which the committed `reports/block.md` comes, every variant ended SIGNOFF OPEN, with
+In the CI run on 2 cores at commit 61c9e18, from which the committed `reports/block.md` comes, every variant ended SIGNOFF OPEN, with
 crossings as the only open item, and both family faults were caught. Against kit_own, the worst
 path's arrival (from the virtual clock's edge, the input budget included) is:
 
