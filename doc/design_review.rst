@@ -472,7 +472,8 @@ help.
      - The CI run on 2 cores (``taskset -c 0,1``) at 61c9e18 took 28 min 38 s, against the
        plan's budget of about 46 min, with 31 min of margin against 60. In it ``make kitlib``
        took 340 s (584 CPU s for 21 decks), ``make lib`` 288 s, the kit_own sign-off 67 s. The
-       kit block stays in CI. The closing note of issue 29 gives the run on 8 cores.
+       kit block stays in CI. On 8 cores, at 8478b85, CI took 19 min 1 s and ``make kitlib``
+       154 s.
    * - D30
      - kit_own has no flow, but the Makefile had one list of families for flows, the register
        check and the sign-offs; and build/kitlib had no step in ``make test``.
