@@ -186,7 +186,7 @@ report: $(STAMP)
 	$(PY) -m ulox.block_report $(VARIANTS)
 
 # reports/ranking.md from the study's runs in the library's sign-off, with its cross-checks against
-# the library's Liberty
+# the library's Liberty and, for the kit's cells, build/kitlib
 ranking: $(STAMP)
 	$(PY) -m ulox.study.rank
 

@@ -128,7 +128,8 @@ def test_clean_fixtures_give_the_page(tmp_path):
     assert lines.index(own) < lines.index(kit) < lines.index(all_)
 
     # Check the rows against kit_own: arrivals 1.5785 and 1.7227 ns at ss, 1.0974 and 1.1647 ns at tt,
-    # 0.8606 and 0.9103 ns at ff in the setup.rpt of all and kit_own, 0.916, 0.942 and 0.945 by hand
+    # 0.8606 and 0.9103 ns at ff in the setup.rpt of all and kit_own, whose quotients are 0.916,
+    # 0.942 and 0.945
     assert "| all | ss_100C_1v60 | 1.579 | 1.121 | 0.92x | 1.723 | 0.977 | 0.748 |" in lines
     assert "| all | tt_025C_1v80 | 1.097 | 1.603 | 0.94x | 1.165 | 1.535 | 1.570 |" in lines
     assert "| all | ff_n40C_1v95 | 0.861 | 1.839 | 0.95x | 0.910 | 1.790 | 1.923 |" in lines

@@ -8,7 +8,7 @@ from pathlib import Path
 from ulox import tech
 from ulox.char import deck as decks
 from ulox.char import logic, model
-from ulox.char.library import library_corners
+from ulox.char.library import library_corners, size_area
 from ulox.platform import KIT_LIBERTY
 
 KIT_CONFIG = Path("signoff/kit.toml")
@@ -107,10 +107,10 @@ def _macro_area(cell: str, text: str, where: str) -> float | None:
     match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
     if not match:
         return None
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
-    if not size:
+    area = size_area(match.group(1))
+    if area is None:
         raise KitError(f"{where}: MACRO {cell} has no SIZE line")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
+    return area
 
 
 def kit_area(cell: str, lef: Path) -> float:

@@ -107,12 +107,18 @@ def library_cells(path: Path = CONFIG) -> list[str]:
     return list(cells)
 
 
+def size_area(text: str) -> float | None:
+    """Area in um2 from the first SIZE line of LEF text; None when it has none."""
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
+    return round(float(match.group(1)) * float(match.group(2)), 6) if match else None
+
+
 def lef_area(path: Path) -> float:
     """Area in um2 from the SIZE line of a cell's LEF."""
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(path).read_text(), re.M)
-    if not match:
+    area = size_area(Path(path).read_text())
+    if area is None:
         raise ValueError(f"{path}: no SIZE line")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+    return area
 
 
 def pg_pins(cell: decks.CellSpec) -> list[model.PgPin]:
