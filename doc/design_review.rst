@@ -3,7 +3,8 @@ Ulox design review table
 
 This table answers every finding of the Ulox design reviews: the first round (D1 to D14), the
 second review of the plan (case 1), the third round (D15 and D16), the fourth round (D17 to D22), the fifth round (D23 to
-D27) and the sixth round (D28 to D31), followed by one fault that the plan's own trial block found. Each row gives the failing case, its severity, the fix or the reason for none,
+D27) and the sixth round (D28 to D31), followed by one fault that the plan's own trial block found
+and one gap in the documents that a later probe found (D32). Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row that is not built yet names the issue or the step of the
 plan's order of work (Ulox architecture, section 14) that builds it, and the rows of signoff/pending
 that stay open until then.
@@ -520,3 +521,22 @@ sit diagonally across a rail.
        and every cell's nsdm and psdm reach 0.19 um (half of nsd.2) past the rails.
      - ``make tap-corner``: signoff's DRC of an array that puts ulox_tap and ulox_inv_1
        diagonally across both rails (tests/cases/tap_corner/).
+
+Slow silicon when cold
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D32
+     - The README did not say that no characterised corner covers slow silicon at -40 C, which
+       is slower than ss_100C_1v60.
+     - medium: a cold design may miss timing
+     - The README's Characterisation section says so (issue 37).
+     - No bench runs there.

@@ -92,6 +92,9 @@ signoff's liberty, logic and arcs checks judge their Liberty as well.
 | tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/ulox__tt_025C_1v80.lib` |
 | ff_n40C_1v95 | ff | 1.95 V | -40 C | `lib/ulox__ff_n40C_1v95.lib` |
 
+These four corners are the only conditions characterised. Slow silicon at -40 C is slower than
+at ss_100C_1v60, and a design that must work there needs margin beyond the ss_100C_1v60 Liberty.
+
 A corner must be named as the kit names it from its process, vdd and temp, and no name may be given
 twice, or else `make lib` stops before it simulates anything. The characteriser simulates the
 netlist that `signoff extract` writes (`build/extracted/CELL.spice`) with the kit's models
